@@ -1,0 +1,144 @@
+"""Three-level eye, decision and error count of a duobinary waveform."""
+
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .duobinary import symbols
+
+
+class WaveformError(Exception):
+    pass
+
+
+def read_waveform(path):
+    """Time and voltage columns of a text file; '#' starts a comment line."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    times, volts = [], []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            if len(words) != 2:
+                raise ValueError
+            time, volt = float(words[0]), float(words[1])
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: expected two numbers, found {line.strip()[:60]!r}") from None
+        if not (math.isfinite(time) and math.isfinite(volt)):
+            raise WaveformError(f"{path}:{number}: value is not finite")
+        times.append(time)
+        volts.append(volt)
+    if len(times) < 10:
+        raise WaveformError(f"{path}: only {len(times)} samples")
+    times, volts = np.array(times), np.array(volts)
+    if np.any(np.diff(times) <= 0):
+        raise WaveformError(f"{path}: time does not increase")
+    return times, volts
+
+
+def three_levels(samples, rounds=50):
+    """Centres of three clusters of samples, lowest first."""
+    samples = np.sort(np.asarray(samples, dtype=float))
+    centres = np.array([samples[0], np.median(samples), samples[-1]])
+    for _ in range(rounds):
+        edges = (centres[:-1] + centres[1:]) / 2
+        groups = np.digitize(samples, edges)
+        moved = np.array([samples[groups == index].mean() if np.any(groups == index) else centres[index] for index in range(3)])
+        if np.allclose(moved, centres):
+            break
+        centres = moved
+    return centres
+
+
+def openings(samples, expected):
+    """Upper and lower sub-eye openings in percent of their level spacing, and the three level means.
+
+    expected holds -1, 0 and +1 in the order that makes +1 the highest level.
+    """
+    groups = [samples[expected == level] for level in (-1, 0, 1)]
+    if any(len(group) == 0 for group in groups):
+        raise ValueError("a level never occurs in the expected symbols")
+    low, middle, high = (group.mean() for group in groups)
+    upper = (groups[2].min() - groups[1].max()) / (high - middle) * 100
+    lower = (groups[1].min() - groups[0].max()) / (middle - low) * 100
+    return upper, lower, (low, middle, high)
+
+
+def best_phase(upper, lower):
+    """Index of the phase that best opens the worse sub-eye."""
+    return int(np.argmax(np.minimum(np.asarray(upper), np.asarray(lower))))
+
+
+@dataclasses.dataclass
+class Eye:
+    errors: int
+    bits: int
+    upper_pct: float
+    lower_pct: float
+    swing: float
+    crossing_pct: float
+    delay: float
+    levels: tuple
+
+
+def _crossing(times, volts, moments, period, before, after, ideal, spacing):
+    """Level where the mean rising and falling edges between two levels cross, in percent of spacing off ideal."""
+    offsets = np.linspace(-period / 2, period / 2, 81)
+    rising = [np.interp(moment + period / 2 + offsets, times, volts) for moment, pair in zip(moments, zip(before, after)) if pair == (0, 1)]
+    falling = [np.interp(moment + period / 2 + offsets, times, volts) for moment, pair in zip(moments, zip(before, after)) if pair == (1, 0)]
+    if not rising or not falling:
+        raise ValueError("no rising or falling edge between these levels")
+    gap = np.mean(rising, axis=0) - np.mean(falling, axis=0)
+    signs = np.nonzero(np.diff(np.sign(gap)))[0]
+    if len(signs) == 0:
+        raise ValueError("the mean edges never cross")
+    index = signs[np.argmin(np.abs(offsets[signs]))]
+    share = gap[index] / (gap[index] - gap[index + 1])
+    level = np.mean(rising, axis=0)
+    crossing = level[index] + share * (level[index + 1] - level[index])
+    return abs(crossing - ideal) / spacing * 100
+
+
+def measure(times, volts, bits, period, first, start, count, longest_delay, steps=64):
+    """Fold the waveform at the bit period and judge bits first .. first+count-1.
+
+    Bit k is launched at start + k * period. The delay through the channel is searched over
+    0 .. longest_delay, and the phase kept is the one that best opens the worse sub-eye.
+    Decisions slice the magnitude halfway between the middle and outer levels found in the samples.
+    """
+    bits = np.asarray(bits, dtype=np.int8)
+    if first < 1 or first + count > len(bits):
+        raise ValueError("the judged bits must lie inside the stream, after its first bit")
+    expected = symbols(bits)[first:first + count]
+    moments = start + np.arange(first, first + count) * period
+    delays = np.arange(0, longest_delay, period / steps)
+    if moments[-1] + delays[-1] + period > times[-1] or moments[0] < times[0]:
+        raise ValueError("the waveform is shorter than the judged bits and the delay searched")
+    uppers, lowers, signs = [], [], []
+    for delay in delays:
+        samples = np.interp(moments + delay, times, volts)
+        sign = 1 if np.dot(samples - samples.mean(), expected) >= 0 else -1
+        upper, lower, _ = openings(samples, sign * expected)
+        uppers.append(upper)
+        lowers.append(lower)
+        signs.append(sign)
+    index = best_phase(uppers, lowers)
+    delay, sign = delays[index], signs[index]
+    samples = np.interp(moments + delay, times, volts)
+    upper, lower, (low, middle, high) = openings(samples, sign * expected)
+
+    centres = three_levels(samples)
+    decided = ((samples > (centres[1] + centres[2]) / 2) | (samples < (centres[0] + centres[1]) / 2)).astype(np.int8)
+    errors = int(np.count_nonzero(decided != bits[first:first + count]))
+
+    ordered = sign * expected
+    previous = sign * symbols(bits)[first - 1:first + count - 1]
+    instants = moments + delay - period
+    upper_cross = _crossing(times, volts, instants, period, previous, ordered, (middle + high) / 2, high - middle)
+    lower_cross = _crossing(times, volts, instants, period, previous + 1, ordered + 1, (low + middle) / 2, middle - low)
+    return Eye(errors, count, upper, lower, high - low, max(upper_cross, lower_cross), delay, (low, middle, high))

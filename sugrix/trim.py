@@ -1,0 +1,31 @@
+"""DC trim of the modulation code, under hold, from the arms' held levels."""
+
+import numpy as np
+
+BIAS_STEP = 0.4e-3
+STANDING = 0.3e-3
+TARGET_SWING = 1.6
+
+
+def back_termination(level_low_code, level_high_code, low_code, high_code):
+    """Rbt of one arm from its held level at two bias codes, one step being 0.4 mA."""
+    if high_code <= low_code:
+        raise ValueError("the second bias code must be the higher one")
+    return (level_low_code - level_high_code) / (BIAS_STEP * (high_code - low_code))
+
+
+def modulation_currents(vcc, held_levels, rbt, bias_code):
+    """Imod at each mod code: the held arm carries Imod/2 plus its bias current."""
+    bias = STANDING + BIAS_STEP * bias_code
+    return 2 * ((vcc - np.asarray(held_levels, dtype=float)) / rbt - bias)
+
+
+def choose(vcc, arms, bias_code, target=TARGET_SWING):
+    """The mod code whose 2 x Rbt x Imod is nearest the target, and the swings of every code.
+
+    arms holds, for each output, (Rbt, held levels at mod codes 0..15 with that bias code).
+    The differential swing is the sum of both arms' Rbt x Imod.
+    """
+    swings = sum(rbt * modulation_currents(vcc, levels, rbt, bias_code) for rbt, levels in arms)
+    swings = swings * 2 / len(arms)
+    return int(np.argmin(np.abs(swings - target))), swings

@@ -1,0 +1,40 @@
+import numpy as np
+import pytest
+
+from sugrix import trim
+
+
+def held(vcc, rbt, imod, bias_code):
+    return vcc - rbt * (imod / 2 + trim.STANDING + trim.BIAS_STEP * bias_code)
+
+
+def dac(code):
+    return 10.5e-3 + 0.7e-3 * code
+
+
+def arm(vcc, rbt, bias_code=0):
+    levels = [held(vcc, rbt, dac(code), bias_code) for code in range(16)]
+    low, high = held(vcc, rbt, dac(8), 0), held(vcc, rbt, dac(8), 31)
+    return trim.back_termination(low, high, 0, 31), levels
+
+
+def test_back_termination_from_two_codes():
+    assert trim.back_termination(3.0, 3.0 - 31 * 0.4e-3 * 50, 0, 31) == pytest.approx(50)
+
+
+def test_back_termination_rejects_codes_out_of_order():
+    with pytest.raises(ValueError):
+        trim.back_termination(3.0, 2.5, 31, 0)
+
+
+@pytest.mark.parametrize("vcc, rbt, code", [(3.3, 50.0, 8), (3.135, 70.0, 1), (3.465, 39.4, 14)])
+def test_code_nearest_1v6(vcc, rbt, code):
+    chosen, swings = trim.choose(vcc, [arm(vcc, rbt), arm(vcc, rbt)], 0)
+    assert swings == pytest.approx([2 * rbt * dac(step) for step in range(16)])
+    assert chosen == code
+
+
+def test_unequal_arms_add_their_swings():
+    chosen, swings = trim.choose(3.3, [arm(3.3, 45.0), arm(3.3, 55.0)], 0)
+    assert swings[8] == pytest.approx((45 + 55) * dac(8))
+    assert chosen == int(np.argmin([abs((45 + 55) * dac(step) - 1.6) for step in range(16)]))
