@@ -23,13 +23,13 @@ def stream():
 
 def transient(setting, modcode, gbps):
     period = 1e-9 / gbps
-    start = 0.3e-9
+    start = 2.0e-9
     bits = stream()
     stop = start + len(bits) * period
 
     # data changes on the clock's falling edge, so the input latch holds it mid-bit
     times, levels = bench.edges(start - period / 2, period, bits)
-    lines = bench.supplies()
+    lines = bench.supplies(ramp=True)
     lines += bench.differential_source("data", "dinp", "dinn", times, levels)
     high, low = -0.15, -0.45
     lines += [f"vclockp clockp_open vdd pulse({low} {high} {start:.4e} 15p 15p {period / 2 - 15e-12:.4e} {period:.4e})",
@@ -41,7 +41,7 @@ def transient(setting, modcode, gbps):
     lines += bench.static_reference(660, "p") + bench.static_reference(660, "n")
     lines.append(bench.analog_instance())
     window = f"from={start + LEAD * period:.4e} to={stop:.4e}"
-    lines += [f".tran 0.5p {stop:.4e} 0 1p", ".save v(eamp) v(eamn) i(vvdd) i(vvcc) i(vvlogic)",
+    lines += [f".tran 0.5p {stop:.4e} 0 1p uic", ".save v(eamp) v(eamn) i(vvdd) i(vvcc) i(vvlogic)",
               f".meas tran idd avg i(vvdd) {window}", f".meas tran icc avg i(vvcc) {window}",
               f".meas tran ilogic avg i(vvlogic) {window}",
               ".control", "run", "wrdata eam.txt v(eamp)-v(eamn)", ".endc"]

@@ -102,32 +102,27 @@ def device_table(corner, folder):
     data = np.loadtxt(folder / "sweep" / "sweep.txt")
     vbe = data[:, 0]
     points = []
-    sweep_rows = {}
     for column, nx in enumerate(EMITTERS):
         current = -data[:, 2 * column + 1]
         log_current = np.log(np.maximum(current, 1e-15))
-        gm = np.gradient(current, vbe)
+        slope = np.gradient(current, vbe)
         for target in CURRENTS_MA:
-            if target > 3.0 * nx:
-                continue
-            at = np.interp(np.log(target * 1e-3), log_current, vbe)
-            sweep_rows[(nx, target)] = (at, np.interp(at, vbe, gm))
-            points.append((nx, at))
+            if target <= 3.0 * nx:
+                at = np.interp(np.log(target * 1e-3), log_current, vbe)
+                points.append((nx, target, at, np.interp(at, vbe, slope)))
 
-    run(ac_deck(corner, points), folder / "ac")
+    run(ac_deck(corner, [(nx, at) for nx, _, at, _ in points]), folder / "ac")
     gain = np.loadtxt(folder / "ac" / "gain.txt")
     frequency = gain[:, 0]
     rows = []
-    for index, (nx, at) in enumerate(points):
-        beta = gain[:, 2 * index + 1]
-        below = np.nonzero(beta < 1.0)[0]
+    for index, (nx, target, at, gm) in enumerate(points):
+        h21 = gain[:, 2 * index + 1]
+        below = np.nonzero(h21 < 1.0)[0]
         if below.size == 0:
-            ft = float("nan")
-        else:
-            k = below[0]
-            ft = np.exp(np.interp(0.0, np.log([beta[k], beta[k - 1]]), np.log([frequency[k], frequency[k - 1]])))
-        target = [key for key, value in sweep_rows.items() if key[0] == nx and value[0] == at][0][1]
-        rows.append((nx, target, at, sweep_rows[(nx, target)][1] * 1e3, ft / 1e9))
+            raise RuntimeError(f"current gain of Nx={nx} at {target} mA stays above 1 up to {frequency[-1]:.3g} Hz")
+        k = below[0]
+        ft = np.exp(np.interp(0.0, np.log([h21[k], h21[k - 1]]), np.log([frequency[k], frequency[k - 1]])))
+        rows.append((nx, target, at, gm * 1e3, ft / 1e9))
     return rows
 
 

@@ -9,6 +9,7 @@ import numpy as np
 from . import spice, trim
 
 ROOT = spice.ROOT
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CELLS = ["inbuf", "precoder", "encoder", "predriver", "outstage", "comparator"]
 
 
@@ -43,7 +44,7 @@ class Setting:
         """A deck: title, the corner's header, the cells, the channel top and the bench's own lines."""
         top = (ROOT / "cells" / "sugrix.spice").read_text()
         fixture = (ROOT / "benches" / "fixture.spice").read_text()
-        return "\n".join([title, self.header, self.netlist, top, fixture, *parts, ".end", ""])
+        return "\n".join([title, self.header, self.netlist, f'.include "{STANDARD_CELLS}"', top, fixture, *parts, ".end", ""])
 
     def run(self, name, deck):
         return spice.run(deck, self.folder / name)
@@ -67,10 +68,68 @@ def analog_instance(name="xdut", codes="mod0 mod1 mod2 mod3 bp0 bp1 bp2 bp3 bp4 
             " iref0 iref1 iref2 iref3 iref4 iref5 iref6 vdd vcc vlogic 0 sugrix_analog")
 
 
-def supplies():
-    return ["vvdd vdd 0 dc {vdd}", "vvcc vcc 0 dc {vcc}", "vvlogic vlogic 0 dc {vlogic}", "vvmaster vmaster 0 dc {vdd}",
-            "xiref iref0 iref1 iref2 iref3 iref4 iref5 iref6 vdd vmaster 0 bench_iref",
-            "xeamp outp eamp vcc eam_arm", "xeamn outn eamn vcc eam_arm"]
+def supplies(ramp=False):
+    """Rails, reference mirror and EAM arms. A ramp powers the channel up from zero for a transient
+    started with uic, because the whole channel's operating point does not converge in ngspice."""
+    rails = [("vvdd", "vdd", "vdd", "2n"), ("vvcc", "vcc", "vcc", "2n"), ("vvlogic", "vlogic", "vlogic", "1n"), ("vvmaster", "vmaster", "vdd", "2n")]
+    lines = [f"{name} {node} 0 " + (f"pwl(0 0 {rise} {{{value}}})" if ramp else f"dc {{{value}}}") for name, node, value, rise in rails]
+    return lines + [".option itl4=100"] * ramp + ["xiref iref0 iref1 iref2 iref3 iref4 iref5 iref6 vdd vmaster 0 bench_iref",
+                    "xeamp outp eamp vcc eam_arm", "xeamn outn eamn vcc eam_arm"]
+
+
+# the driver alone, fed by a stand-in of the encoder's adder, for DC work
+DRIVER = [
+    ("xpredriver", "sp sn hold drvp drvn pd iref3 vlogic vdd 0", "predriver"),
+    ("xoutstage", "drvp drvn outp outn mod0 mod1 mod2 mod3 bp0 bp1 bp2 bp3 bp4 bn0 bn1 bn2 bn3 bn4 half pd iref4 vlogic vcc 0", "outstage"),
+    ("xsensep", "outp refp calclk cmpp pd iref5 vlogic vdd 0", "comparator"),
+    ("xsensen", "outn refn calclk cmpn pd iref6 vlogic vdd 0", "comparator"),
+]
+ADDER_LOAD = 100
+ADDER_STATES = {"plus": (0.0, 0.4), "zero": (0.2, 0.2), "minus": (0.4, 0.0), "hold": (0.0, 0.4)}
+
+
+CONTROLS = ["mod0", "mod1", "mod2", "mod3", "bp0", "bp1", "bp2", "bp3", "bp4", "bn0", "bn1", "bn2", "bn3", "bn4", "half", "hold"]
+
+
+def driver_state(setting, mod, code_p, code_n, half=0, state="hold"):
+    """Levels of the driver's control inputs and adder stand-in for one DC state."""
+    low_p, low_n = ADDER_STATES[state]
+    levels = dict(zip(CONTROLS, bits_of(mod, 4) + bits_of(code_p, 5) + bits_of(code_n, 5) + [half, int(state == "hold")]))
+    levels = {name: level * setting.vlogic for name, level in levels.items()}
+    return levels | {"sp": -low_p, "sn": -low_n}
+
+
+def staircase(setting, name, states, probes, segment=3e-9, edge=100e-12):
+    """Settled node voltages of the driver in each state, from one transient.
+
+    The driver's operating point does not converge in ngspice, so each state is held for
+    one segment of a transient that starts from ramped rails, and sampled at its end.
+    Returns one row a state and one column a probe.
+    """
+    states = [states[0], *states]
+    changes = [segment * index + 0.1 * segment for index in range(len(states))]
+    stop = segment * len(states)
+    lines = supplies(ramp=True) + ["vcalclk calclk 0 dc 0", "vpd pd 0 dc 0"]
+    for source in [*CONTROLS, "sp", "sn"]:
+        points = [f"0 {states[0][source]:.4f}"]
+        for moment, before, after in zip(changes[1:], states, states[1:]):
+            if after[source] != before[source]:
+                points += [f"{moment:.5e} {before[source]:.4f}", f"{moment + edge:.5e} {after[source]:.4f}"]
+        node = source if source not in ("sp", "sn") else f"{source}_open"
+        lines.append(f"v{source} {node} {'vdd' if source in ('sp', 'sn') else '0'} pwl({' '.join(points)})")
+    lines += [f"rsp sp_open sp {ADDER_LOAD}", f"rsn sn_open sn {ADDER_LOAD}"]
+    lines += static_reference(660, "p") + static_reference(660, "n")
+    lines += [f"{instance} {nets} {cell}" for instance, nets, cell in DRIVER]
+    vectors = " ".join(f"v({probe})" for probe in probes)
+    lines += [f".tran {segment:.4e} {stop:.5e} 0 50p uic", f".save {vectors}",
+              ".control", "run", "linearize", f"wrdata samples.txt {vectors}", ".endc"]
+    setting.run(name, setting.deck(f"* sugrix {name}", *lines))
+    data = np.loadtxt(setting.folder / name / "samples.txt", ndmin=2)
+    times = data[:, 0]
+    rows = [int(np.argmin(np.abs(times - segment * (index + 1)))) for index in range(1, len(states))]
+    if any(abs(times[row] - segment * (index + 1)) > segment * 1e-3 for index, row in enumerate(rows, 1)):
+        raise RuntimeError("the staircase samples do not fall at the segment ends")
+    return data[rows][:, 1::2]
 
 
 def differential_source(name, positive, negative, times, levels):
@@ -101,35 +160,13 @@ def static_reference(target_mv, arm):
 
 def trim_mod_code(setting, bias_low=0, bias_high=31, bias_mod=8):
     """Mod code for 1.6 Vpp at this corner and sample, by the DC trim rule under hold."""
-    lines = supplies()
-    lines += [f"vhold hold 0 dc {{vlogic}}", "vhalf half 0 dc 0", "vpd pd 0 dc 0", "vcalclk calclk 0 dc 0"]
-    lines += [f"vmod{bit} mod{bit} 0 dc 0" for bit in range(4)] + [f"vb{arm}{bit} b{arm}{bit} 0 dc 0" for arm in "pn" for bit in range(5)]
-    lines += ["vdinp dinp vdd dc -0.15", "vdinn dinn vdd dc -0.45", "vclkinp clkinp vdd dc -0.45", "vclkinn clkinn vdd dc -0.15"]
-    lines += static_reference(660, "p") + static_reference(660, "n")
-    lines.append(analog_instance())
-    steps = []
-
-    def state(mod, bias, label):
-        for bit, level in enumerate(bits_of(mod, 4)):
-            steps.append(f"alter vmod{bit} dc = {level * setting.vlogic}")
-        for bit, level in enumerate(bits_of(bias, 5)):
-            steps.append(f"alter vbp{bit} dc = {level * setting.vlogic}")
-            steps.append(f"alter vbn{bit} dc = {level * setting.vlogic}")
-        steps.append("op")
-        steps.append(f"let {label}_p = v(outp)")
-        steps.append(f"let {label}_n = v(outn)")
-        steps.append(f"print {label}_p {label}_n")
-
-    for mod in range(16):
-        state(mod, bias_low, f"held{mod}")
-    state(bias_mod, bias_high, "rbt")
-    control = [".control", *steps, ".endc"]
-    text = setting.deck("* sugrix trim", *lines, *control)
-    found = spice.values(setting.run("trim", text))
+    states = [driver_state(setting, mod, bias_low, bias_low) for mod in range(16)]
+    states.append(driver_state(setting, bias_mod, bias_high, bias_high))
+    levels = staircase(setting, "trim", states, ["outp", "outn"])
     arms = []
-    for arm in "pn":
-        rbt = trim.back_termination(found[f"held{bias_mod}_{arm}"], found[f"rbt_{arm}"], bias_low, bias_high)
-        arms.append((rbt, [found[f"held{mod}_{arm}"] for mod in range(16)]))
+    for column in range(2):
+        rbt = trim.back_termination(levels[bias_mod, column], levels[16, column], bias_low, bias_high)
+        arms.append((rbt, list(levels[:16, column])))
     code, swings = trim.choose(setting.vcc, arms, bias_low)
     return code, swings, [rbt for rbt, _ in arms]
 

@@ -81,7 +81,7 @@ def values(log):
 
 def with_header(text, corner_name, seed=None):
     """A deck whose title line is followed by the corner's header, with $ROOT made absolute."""
-    text = text.replace("$ROOT", str(ROOT))
+    text = text.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "$PDK_ROOT"))
     title, _, body = text.partition("\n")
     return f"{title}\n{header(corner_name, seed)}{body}"
 

@@ -1,0 +1,37 @@
+# Sugrix build, simulation and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= typical
+
+.PHONY: all logic sizing sim blocks test clean
+
+all: logic
+
+logic: build/bias_cal.spice
+
+build/bias_cal.spice: rtl/bias_cal.sv rtl/synth.tcl rtl/spice_netlist.py
+	mkdir -p build
+	TMPDIR=/tmp yosys -q -c rtl/synth.tcl -l build/bias_cal.yosys.log
+	$(PYTHON) rtl/spice_netlist.py build/bias_cal.json $@
+
+sizing:
+	$(PYTHON) sizing/npn13g2.py --corner $(CORNER)
+	$(PYTHON) sizing/mos_gmid.py --corner $(CORNER)
+
+sim: logic
+	mkdir -p build
+	SUGRIX_PLOT=$(CURDIR)/build/eye_$(CORNER).png signoff sim signoff/sugrix.toml channel --corner $(CORNER)
+	@echo "eye plot: build/eye_$(CORNER).png"
+
+blocks:
+	for deck in benches/blocks/*.sp; do $(PYTHON) -m sugrix.spice $$deck --corner $(CORNER) > /dev/null || exit 1; echo "$$deck passed at $(CORNER)"; done
+
+test: logic
+	$(PYTHON) -m pytest -q
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

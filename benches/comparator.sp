@@ -1,0 +1,32 @@
+* sugrix comparator offset, input ramp across the reference
+.include $ROOT/cells/comparator.spice
+.include $ROOT/cells/wires/comparator.spice
+.include $ROOT/benches/fixture.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param ramp_start=-0.015 ramp_stop=0.015 ramp_time=1.2u period=10n first_fall=10.05n
+
+vvdd vdd 0 dc {vdd}
+vvcc vcc 0 dc {vcc}
+vvlogic vlogic 0 dc {vlogic}
+vvmaster vmaster 0 dc {vdd}
+xiref iref unused1 unused2 unused3 unused4 unused5 unused6 vdd vmaster 0 bench_iref
+
+* arm level ramps 0.25 mV a clock cycle through the reference at vcc - 660 mV
+vsense sense_open vcc pwl(0 {ramp_start-0.66} {ramp_time} {ramp_stop-0.66})
+rsense sense_open sense 50
+vref ref_open vcc dc -0.66
+rref ref_open ref 50
+
+vclk clk_open 0 pulse(0 {vlogic} 5n 100p 100p 4.9n {period})
+rclk clk_open clk 100
+vpd pd 0 dc 0
+
+xdut sense ref clk cmp pd iref vlogic vdd 0 comparator
+xload load cmp vlogic 0 sg13g2_inv_1
+
+.tran 20p 1.2u
+.save v(cmp)
+.meas tran tflip when v(cmp)='vlogic/2' rise=1
+.meas tran offset_mv param='1000*(ramp_start+(ramp_stop-ramp_start)*(first_fall+floor((tflip-first_fall)/period)*period)/ramp_time)'
+.end

@@ -1,0 +1,146 @@
+* Sugrix predriver
+
+.subckt predriver_inv in out vlogic vss
+Xp out in vlogic vlogic sg13_lv_pmos w=2u l=0.13u  ; static control line, minimum length
+Xn out in vss vss sg13_lv_nmos w=1u l=0.13u  ; static control line, minimum length
+.ends predriver_inv
+
+* vlogic to vdd level shifter, out follows in
+* The latch pulls its low side down fast but lets the weak loads raise the other side
+* slowly, so both outputs are buffered and wake-up only waits for a pull-down.
+.subckt predriver_shift in inb out outb vdd vss
+Xn1 low in vss vss sg13_hv_nmos w=4u l=0.45u  ; 130 uA at Vgs 1.14 V overrides the load (gmid hv_nmos table)
+Xn2 high inb vss vss sg13_hv_nmos w=4u l=0.45u  ; 130 uA at Vgs 1.14 V overrides the load (gmid hv_nmos table)
+Xp1 low high vdd vdd sg13_hv_pmos w=0.5u l=2u  ; weak cross-coupled load
+Xp2 high low vdd vdd sg13_hv_pmos w=0.5u l=2u  ; weak cross-coupled load
+Xpb outb high vdd vdd sg13_hv_pmos w=4u l=0.45u  ; drives the pd switches
+Xnb outb high vss vss sg13_hv_nmos w=2u l=0.45u  ; drives the pd switches
+Xpo out outb vdd vdd sg13_hv_pmos w=2u l=0.45u  ; spare polarity
+Xno out outb vss vss sg13_hv_nmos w=1u l=0.45u  ; spare polarity
+.ends predriver_shift
+
+.subckt predriver sp sn hold drvp drvn pd iref vlogic vdd vss
+
+* control
+Xipd pd pdb vlogic vss predriver_inv
+Xihold hold holdb vlogic vss predriver_inv
+Xibuffer holdb holdon vlogic vss predriver_inv
+Xshift pd pdb pdh pdbh vdd vss predriver_shift
+
+* reference input
+* iref is copied ten times through a PMOS mirror into a 1 mA reference, so the 7 pF of
+* gates on the line settle within a few ns of wake-up. The gate-drain resistors set each
+* reference Vds near 0.3 V, close to the Vds of the cascoded cells.
+Xiref iref pdbh nsmall vss sg13_hv_nmos w=5u l=0.45u  ; opens iref in power-down, vdd-level gate
+Xrsmall nsmall dsmall vss rppd w=1u l=5.9u  ; 1.6 kohm, 160 mV below the gate at 100 uA
+Xmsmall dsmall nsmall vss vss sg13_lv_nmos w=10u l=0.5u  ; 10 uA/um, Vdsat 0.17 V at 0.5 um (gmid lv_nmos table)
+Xmsoff nsmall pd vss vss sg13_lv_nmos w=1u l=0.13u  ; opens the small reference in power-down
+Xmcopy scopy nsmall vss vss sg13_lv_nmos w=100u l=0.5u ng=10  ; 1 mA copy
+Xmccopy pcopy vlogic scopy vss sg13_hv_nmos w=40u l=0.45u  ; keeps the LV copy below 1.2 V
+Xmpdiode pcopy pcopy vdd vdd sg13_hv_pmos w=200u l=1u ng=2  ; 5 uA/um at 1 um (gmid hv_pmos table)
+Xmpout nref pcopy vdd vdd sg13_hv_pmos w=200u l=1u ng=2  ; 1 mA into the gate line
+Xmpoff pcopy pdbh vdd vdd sg13_hv_pmos w=1u l=0.45u  ; turns the PMOS mirror off in power-down
+Xrref nref dref vss rppd w=10u l=5.9u  ; 160 ohm, 160 mV below the gate at 1 mA
+Xmref dref nref vss vss sg13_lv_nmos w=100u l=0.5u ng=10  ; ten 100 uA cells
+Xmoff nref pd vss vss sg13_lv_nmos w=4u l=0.13u  ; pulls every mirror gate low in power-down
+
+* tail, steered to the data pair or to the hold pair
+Xmtail tailsink nref vss vss sg13_lv_nmos w=400u l=0.5u ng=40  ; 4 mA
+Xmdata datatail holdb tailsink vss sg13_lv_nmos w=40u l=0.13u  ; 100 uA/um at Vgs 0.75 V, also the tail cascode (gmid lv_nmos table)
+Xmhold holdtail holdon tailsink vss sg13_lv_nmos w=40u l=0.13u  ; 100 uA/um at Vgs 0.75 V, also the tail cascode (gmid lv_nmos table)
+
+* keep-alive sinks
+* The idle pair keeps about 5 uA through rhigh from the moment vlogic is up, because the
+* HBT model stalls the transient when its self-heating sees zero current. 5 uA into
+* 62.5 ohm is 0.3 mV of offset.
+Xralivedata datatail alivedata vss rhigh w=0.5u l=110u  ; about 290 kohm
+Xralivehold holdtail alivehold vss rhigh w=0.5u l=110u  ; about 290 kohm
+Xmalivedata alivedata pdb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; open in power-down
+Xmalivehold alivehold pdb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; open in power-down
+
+* data pair, five instances a side
+* Each instance has its own 250 ohm, 50 ohm a side, so 4 mA switches fully at 0.4 V
+* input and the middle level stays linear.
+Xqdp1 cn sp emitp1 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqdp2 cn sp emitp2 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqdp3 cn sp emitp3 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqdp4 cn sp emitp4 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqdp5 cn sp emitp5 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqdn1 cp sn emitn1 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqdn2 cp sn emitn2 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqdn3 cp sn emitn3 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqdn4 cp sn emitn4 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqdn5 cp sn emitn5 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xrdp1 emitp1 datatail vss rppd w=2u l=1.65u  ; 250 ohm degeneration
+Xrdp2 emitp2 datatail vss rppd w=2u l=1.65u  ; 250 ohm degeneration
+Xrdp3 emitp3 datatail vss rppd w=2u l=1.65u  ; 250 ohm degeneration
+Xrdp4 emitp4 datatail vss rppd w=2u l=1.65u  ; 250 ohm degeneration
+Xrdp5 emitp5 datatail vss rppd w=2u l=1.65u  ; 250 ohm degeneration
+Xrdn1 emitn1 datatail vss rppd w=2u l=1.65u  ; 250 ohm degeneration
+Xrdn2 emitn2 datatail vss rppd w=2u l=1.65u  ; 250 ohm degeneration
+Xrdn3 emitn3 datatail vss rppd w=2u l=1.65u  ; 250 ohm degeneration
+Xrdn4 emitn4 datatail vss rppd w=2u l=1.65u  ; 250 ohm degeneration
+Xrdn5 emitn5 datatail vss rppd w=2u l=1.65u  ; 250 ohm degeneration
+
+* hold pair, splits the tail equally into both loads
+Xqhp1 cp vdd holdp1 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhp2 cp vdd holdp2 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhp3 cp vdd holdp3 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhp4 cp vdd holdp4 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhp5 cp vdd holdp5 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhn1 cn vdd holdn1 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhn2 cn vdd holdn2 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhn3 cn vdd holdn3 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhn4 cn vdd holdn4 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhn5 cn vdd holdn5 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xrhp1 holdp1 holdtail vss rppd w=2u l=1.65u  ; 250 ohm, split set by resistor matching
+Xrhp2 holdp2 holdtail vss rppd w=2u l=1.65u  ; 250 ohm, split set by resistor matching
+Xrhp3 holdp3 holdtail vss rppd w=2u l=1.65u  ; 250 ohm, split set by resistor matching
+Xrhp4 holdp4 holdtail vss rppd w=2u l=1.65u  ; 250 ohm, split set by resistor matching
+Xrhp5 holdp5 holdtail vss rppd w=2u l=1.65u  ; 250 ohm, split set by resistor matching
+Xrhn1 holdn1 holdtail vss rppd w=2u l=1.65u  ; 250 ohm, split set by resistor matching
+Xrhn2 holdn2 holdtail vss rppd w=2u l=1.65u  ; 250 ohm, split set by resistor matching
+Xrhn3 holdn3 holdtail vss rppd w=2u l=1.65u  ; 250 ohm, split set by resistor matching
+Xrhn4 holdn4 holdtail vss rppd w=2u l=1.65u  ; 250 ohm, split set by resistor matching
+Xrhn5 holdn5 holdtail vss rppd w=2u l=1.65u  ; 250 ohm, split set by resistor matching
+
+* loads to a ground-referenced rail
+Xrlp rail cp vss rppd w=8u l=1.65u  ; 62.5 ohm, 0.25 V differential drive at 4 mA
+Xrln rail cn vss rppd w=8u l=1.65u  ; 62.5 ohm, 0.25 V differential drive at 4 mA
+
+* rail shunt, about 2.5 Vbe above vss
+* The rail sits two Vbe and 0.45 V above ground, so the drive common mode is one Vbe
+* above the switch emitters whatever vdd does.
+Xqrail rail railbase vss vss npn13G2 Nx=2  ; about 2.5 mA of shunt current, 1.2 mA per emitter like the switches (npn13g2 table)
+Xrupper rail railbase vss rppd w=1u l=22.6u  ; 5.9 kohm, sets the multiple
+Xrlower railbase vss vss rppd w=1u l=13.6u  ; 3.6 kohm, 0.25 mA divider
+Xcrail rail vss cap_cmim w=30u l=30u  ; keeps the rail quiet during common-mode steps
+
+* rail feed, a PMOS mirror from vdd
+* The feed PMOS works down to 0.15 V of Vds at slow_cold, so it is wide and short.
+Xmfsink feedsink nref vss vss sg13_lv_nmos w=20u l=0.5u ng=2  ; 0.2 mA reference for the PMOS mirror
+Xmfcas feedgate vlogic feedsink vss sg13_hv_nmos w=10u l=0.45u  ; keeps the LV cell below 1.2 V
+Xmfdiode feedgate feedgate vdd vdd sg13_lv_pmos w=25u l=0.13u  ; 8 uA/um at Vgs 0.55 V (gmid lv_pmos table)
+Xmfeed rail feedgate vdd vdd sg13_lv_pmos w=875u l=0.13u ng=35  ; 7 mA into the rail
+Xmfoff feedgate pdbh vdd vdd sg13_hv_pmos w=1u l=0.45u  ; turns the feed off in power-down
+
+* emitter followers, five instances a side
+Xqfp1 vdd cp drvp vss npn13G2 Nx=1  ; 1 mA each, fT 372 GHz (npn13g2 table)
+Xqfp2 vdd cp drvp vss npn13G2 Nx=1  ; 1 mA each, fT 372 GHz (npn13g2 table)
+Xqfp3 vdd cp drvp vss npn13G2 Nx=1  ; 1 mA each, fT 372 GHz (npn13g2 table)
+Xqfp4 vdd cp drvp vss npn13G2 Nx=1  ; 1 mA each, fT 372 GHz (npn13g2 table)
+Xqfp5 vdd cp drvp vss npn13G2 Nx=1  ; 1 mA each, fT 372 GHz (npn13g2 table)
+Xqfn1 vdd cn drvn vss npn13G2 Nx=1  ; 1 mA each, fT 372 GHz (npn13g2 table)
+Xqfn2 vdd cn drvn vss npn13G2 Nx=1  ; 1 mA each, fT 372 GHz (npn13g2 table)
+Xqfn3 vdd cn drvn vss npn13G2 Nx=1  ; 1 mA each, fT 372 GHz (npn13g2 table)
+Xqfn4 vdd cn drvn vss npn13G2 Nx=1  ; 1 mA each, fT 372 GHz (npn13g2 table)
+Xqfn5 vdd cn drvn vss npn13G2 Nx=1  ; 1 mA each, fT 372 GHz (npn13g2 table)
+
+* follower sinks
+Xmcasp drvp vlogic sinkp vss sg13_lv_nmos w=60u l=0.13u  ; 85 uA/um at Vgs 0.7 V (gmid lv_nmos table)
+Xmcasn drvn vlogic sinkn vss sg13_lv_nmos w=60u l=0.13u  ; 85 uA/um at Vgs 0.7 V (gmid lv_nmos table)
+Xmsinkp sinkp nref vss vss sg13_lv_nmos w=500u l=0.5u ng=50  ; 5 mA
+Xmsinkn sinkn nref vss vss sg13_lv_nmos w=500u l=0.5u ng=50  ; 5 mA
+
+Xwires cp cn datatail holdtail drvp drvn vss predriver_wires
+.ends predriver

@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any circuit was drawn, and the findings
+were folded into the plan. The table keeps each failing case, how bad it was, what we
+changed, and the test or run of this project that now covers it. Rows and benches are
+named as in ``signoff/sugrix.toml``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The half-step cell was on while comparing, so the search stopped half a step to
+       a step and a half low (40.6 mV off at slow_hot, 432 mV).
+     - Blocks cal_error.
+     - ``bias_cal`` searches with ``half`` low and raises it on both arms, and in both
+       cascode replicas, once the search ends.
+     - ``wakeup`` at every corner and target (rows cal_error, cal_error_mismatch). The
+       logic bench with targets beside every step boundary is not built yet and is in
+       ``signoff/pending``.
+   * - R2
+     - The reference reached its divider through 1 kohm, so its tap sagged by up to
+       147 mV.
+     - Blocks cal_error.
+     - ``ref`` arrives through 50 ohm, as from a reference DAC, and both dividers are
+       near 50 kohm.
+     - ``wakeup`` at typical 660 mV and fast_cold 420 mV, among the cal_error runs.
+   * - R3
+     - The mod code of each corner lived only in the channel bench, so the wake-up deck
+       ran a fixed code and missed by up to 143 mV.
+     - Blocks cal_error as benched.
+     - One DC trim rule under ``hold`` (``sugrix.trim``, run by
+       ``sugrix.bench.trim_mod_code``) at each bench's own corner and sample.
+     - ``channel``, ``headroom`` and ``wakeup`` each run the trim and print ``modcode``.
+   * - R4
+     - The headroom sweep took every mod code, and mod code 15 at slow_hot cannot fit
+       two HBTs and the DAC.
+     - Made vce_min unpassable.
+     - The sweep covers the trimmed mod code and its two neighbours only.
+     - ``headroom`` at every corner, printing ``modcode``.
+   * - R5
+     - At bias code 0 the idle arm carried no current and its switch saw 1.75 V.
+     - Blocks vce_max.
+     - 0.3 mA standing current in each bias DAC, and a cascode base that follows about
+       0.7 of the code shift.
+     - ``headroom`` at slow_hot and fast_cold, codes 0 and 31 (rows vce_min, vce_max).
+   * - R6
+     - Seven 100 uA references kept flowing in power-down.
+     - Blocks powerdown_current.
+     - ``pd`` opens every ``iref`` input. The bench feeds each from a PMOS mirror on
+       ``vdd`` whose copies are counted.
+     - ``powerdown`` at 100 C at every corner.
+   * - R7
+     - The calibration error was read in the held state that the loop had just nulled.
+     - Weakened cal_error and cal_time.
+     - After ``done`` the data path is clocked at 1 GHz through the states +1, 0, 0, -1
+       and the mean level is judged. cal_time ends at the later of ``done`` and both
+       arms settling within 5 mV.
+     - ``wakeup`` (rows cal_error, cal_error_mismatch, cal_time).
+   * - R8
+     - A single-instance comparator pair has 17 mV of offset at 3 sigma.
+     - Blocks cal_error_mismatch.
+     - The comparator's input pair and the output switch pair are built from five or
+       more instances a side.
+     - ``comparator`` (stretch row comparator_offset, sigma of 8 samples) and
+       cal_error_mismatch.
+   * - R9
+     - A predriver common mode of vdd less two Vbe moves the switch emitters out of
+       their 0.27 to 0.40 V window.
+     - Risks vce_min and vce_max.
+     - The predriver's output common mode is ground-referenced.
+     - ``headroom`` prints the switch-emitter node's range at every corner.
+   * - R10
+     - The CPU budget did not add up and risked the CI time-out.
+     - Risks CI.
+     - Trim and headroom run in DC, and the benches' CPU time is recorded.
+     - A whole ``signoff run`` in CI, and the CPU-time table in the README.
+   * - R11
+     - The reset row asked for 11 outputs where ``bias_cal`` has 14.
+     - Weakened reset_outputs.
+     - The locked row asks for 14.
+     - The reset test, which comes with the logic's benches. It is not built yet and is
+       in ``signoff/pending``.

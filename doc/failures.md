@@ -1,0 +1,75 @@
+# Design failures
+
+Each failure met while the first cut was built, with its cause and fix. Figures are from
+schematic simulation at the corner named.
+
+## Input buffer, precoder and encoder
+
+**Power-down did not settle in time.** The pd edge coupled through the long pull-up's gate
+and lifted the vdd-level enable node to 3.2 V, and a 1 um pull-down then needed more than
+1 ns. The 1 um mirror clamp also took nanoseconds to discharge the tail gates. We widened
+the pull-down and the clamp to 4 um and cut the tail length from 1 to 0.5 um.
+
+**Clock swing too small.** A single 4 mA clock stage gave only 248 mV at 25 GHz from the
+150 mV a side left after the 100 ohm termination. A 2 mA stage now amplifies first.
+
+**Mirror currents 8 to 12 % high.** The adder's level spacing came out 447 mV where 400 mV
+was meant, because a single-finger 1.6 um diode was copied by wide-finger tails (a
+narrow-width effect). Every mirror device now uses 1.6 um fingers, which gives 403 to
+410 mV.
+
+**HBTs at 1.9 V Vce at slow_cold.** The AND gate's clock-low device and the adder's off
+devices sat two Vbe below vdd. A cascode with its base at vdd in the gate, and a cascode
+pair at vdd - 0.2 V above the adder, bring the largest Vce to 1.25 V.
+
+**Operating point failed with a bypass capacitor.** A MIM capacitor on the adder cascode's
+base node stopped gmin and source stepping. It was removed, and the base is now biased by
+1 kohm at 200 uA.
+
+**Precoder bench miscounted toggles.** The flip-flop starts balanced and stayed metastable
+for up to 270 ps at 100 C. The bench now sets the starting state with `.ic` and measures
+at a later edge.
+
+**Coding bench delay window.** The clock-to-adder window opened 10 ps before the edge and
+caught the previous toggle. It now opens 5 ps after the edge.
+
+## Comparator and calibration logic
+
+**Divider tap too slow (3 ns).** The first divider (ratio 0.7, 50 kohm, no cascode) missed a
++1 mV decision after a -5 mV cycle, because the Miller capacitance of the ten-instance pair
+(gain about 11) sat on the 10 kohm tap. HBT cascodes with their bases on the load rail
+took it off, and the ratio was lowered to 0.6 so the pair's collector junctions stay
+reverse biased at the top of the range.
+
+**Tap still slow after the cascode (1.24 ns).** The rppd area capacitance and the wire load
+on a 12 kohm Thevenin resistance set it. Narrower resistors would have raised divider
+mismatch past its share, so we went to 36 kohm in all at 2.2 um width, which gives
+0.79 ns. The reference loading error grows to an estimated 1.5 mV, taken from the margin.
+
+**HV NMOS clock switches had no overdrive.** The HV threshold left almost nothing of a
+1.14 V clock. The latch's clock switches are LV devices, whose drains sit near 1.3 V in
+operation.
+
+**Collector junctions would leak in power-down.** With the dividers open, the taps rise to
+the arm level and would forward-bias the pair's collector junctions into vdd, an estimated
+10 uA a side at 100 C. Every CML load of the comparator now hangs from a PMOS-switched
+rail. Power-down measures 1.9 uA at 100 C.
+
+**Yosys check failed on unknown cells.** `check -assert` reported nets with no driver
+because the Liberty cells were not loaded. The script reads the Liberty with
+`read_liberty -lib` first, and inserts a buffer where two ports would share a net, since a
+SPICE subcircuit cannot have two ports on one node.
+
+## Channel
+
+**The whole channel's operating point does not converge.** At the first Newton iteration
+the kit's VBIC self-heating receives NaN (a single npn13G2 shows it at 100 C), and for the
+whole channel, or even the driver alone, gmin stepping, source stepping and ngspice's
+transient operating point all fail, however many steps they are given. The benches
+therefore never ask for an operating point. Every transient starts with `uic` from rails
+ramped up over 2 ns, and DC work (the trim and the headroom sweep) is a staircase
+transient that holds each state for one segment and samples its end.
+
+**Ramped start stopped at the end of the ramp.** With a 150 ps largest step the transient
+failed with 'timestep too small' at the ramp's corner in the predriver's input pair. A
+50 ps largest step and `itl4=100` fixed it.
