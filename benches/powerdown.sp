@@ -5,10 +5,12 @@
 .include $ROOT/build/bias_cal.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-vvdd vdd 0 dc {vdd}
-vvcc vcc 0 dc {vcc}
-vvlogic vlogic 0 dc {vlogic}
-vvmaster vmaster 0 dc {vdd}
+* rails ramp from zero, since the channel's operating point does not converge
+vvdd vdd 0 pwl(0 0 2n {vdd})
+vvcc vcc 0 pwl(0 0 2n {vcc})
+vvlogic vlogic 0 pwl(0 0 1n {vlogic})
+vvmaster vmaster 0 pwl(0 0 2n {vdd})
+.option itl4=100
 xiref iref0 iref1 iref2 iref3 iref4 iref5 iref6 vdd vmaster 0 bench_iref
 xeamp outp eamp vcc eam_arm
 xeamn outn eamn vcc eam_arm
@@ -38,7 +40,7 @@ vmod3 mod3 0 dc {vlogic}
 xdut dinp dinn clkinp clkinn outp outn refp refn calclk en mod0 mod1 mod2 mod3 done
 + iref0 iref1 iref2 iref3 iref4 iref5 iref6 vdd vcc vlogic 0 sugrix
 
-.tran 50p 120n
+.tran 50p 120n 0 50p uic
 .save i(vvdd) i(vvcc) i(vvlogic)
 .meas tran idd avg i(vvdd) from=60n to=120n
 .meas tran icc avg i(vvcc) from=60n to=120n

@@ -9,9 +9,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sugrix import bench  # noqa: E402
 
-ENABLE = 10e-9
+ENABLE = 4e-9
 CAL_PERIOD = 10e-9
-WINDOW = 310e-9
+WINDOW = 150e-9
 DATA_PERIOD = 1e-9
 PATTERN_REPEATS = 4
 SETTLED = 5e-3
@@ -32,7 +32,7 @@ def transient(setting, modcode, target_p, target_n):
     times, levels = bench.edges(data_start - DATA_PERIOD / 2, DATA_PERIOD, pattern)
     high, low = -0.15, -0.45
     half = DATA_PERIOD / 2 - 15e-12
-    lines = bench.supplies()
+    lines = bench.supplies(ramp=True)
     lines += bench.differential_source("data", "dinp", "dinn", times, levels)
     lines += [f"vclockp clockp_open vdd pulse({low} {high} {data_start:.4e} 15p 15p {half:.4e} {DATA_PERIOD:.4e})",
               "rclockp clockp_open clkinp 50",
@@ -46,7 +46,7 @@ def transient(setting, modcode, target_p, target_n):
     lines.append("xdut dinp dinn clkinp clkinn outp outn refp refn calclk en mod0 mod1 mod2 mod3 done"
                  " iref0 iref1 iref2 iref3 iref4 iref5 iref6 vdd vcc vlogic 0 sugrix")
     lines += logic_netlist()
-    lines += [f".tran 10p {stop:.4e} 0 50p", ".save v(outp) v(outn) v(done) v(en)",
+    lines += [f".tran 10p {stop:.4e} 0 50p uic", ".save v(outp) v(outn) v(done) v(en)",
               ".control", "run", "wrdata levels.txt v(outp) v(outn) v(done) v(en)", ".endc"]
     setting.run("wakeup", setting.deck("* sugrix wake-up", *lines))
     data = bench.read_columns(setting.folder / "wakeup" / "levels.txt")
@@ -90,8 +90,10 @@ def main():
         raise RuntimeError("en or done never rose")
     quiet = data_start - 1e-9
     settled = max(settled_since(times, arm, enabled, quiet) for arm in (outp, outn))
+    # The window is half the specification's 300 ns, to bound CPU time, so a slower
+    # calibration fails here rather than being measured.
     if finished > quiet or settled > quiet - 2e-9:
-        raise RuntimeError("calibration did not finish inside the window")
+        raise RuntimeError(f"calibration did not finish within {WINDOW * 1e9:.0f} ns of en")
 
     window = (times >= data_start + 2 * 2 * DATA_PERIOD) & (times <= data_start + (2 + 2 * PATTERN_REPEATS) * 2 * DATA_PERIOD)
     errors = []

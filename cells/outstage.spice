@@ -5,24 +5,22 @@ Xp out in vlogic vlogic sg13_lv_pmos w=2u l=0.13u  ; static control line, minimu
 Xn out in vss vss sg13_lv_nmos w=1u l=0.13u  ; static control line, minimum length
 .ends outstage_inv
 
-* Gate switch of one DAC cell group: the gate follows bias when on is high, else vss
-.subckt outstage_gate bias on off gate vss
-Xpass bias on gate vss sg13_lv_nmos w=2u l=0.13u  ; passes a 0.45 V bias with 0.7 V of drive, no DC current
-Xdown gate off vss vss sg13_lv_nmos w=1u l=0.13u  ; holds the cell gates off
-.ends outstage_gate
+* switch driver, in is the inverted bit
+.subckt outstage_drive in out vlogic vss
+Xp out in vlogic vlogic sg13_lv_pmos w=16u l=0.13u  ; turns up to 1.5 pF of switch gates in 0.2 ns
+Xn out in vss vss sg13_lv_nmos w=8u l=0.13u  ; turns up to 1.5 pF of switch gates in 0.2 ns
+.ends outstage_drive
 
-* vlogic to vcc level shifter, out follows in
+* vlogic to vcc level shifter, outb is the inverse of in
 * The latch pulls its low side down fast but lets the weak loads raise the other side
-* slowly, so both outputs are buffered and wake-up only waits for a pull-down.
-.subckt outstage_shift in inb out outb vcc vss
+* slowly, so outb is buffered from the side that is pulled down at wake-up.
+.subckt outstage_shift in inb outb vcc vss
 Xn1 low in vss vss sg13_hv_nmos w=4u l=0.45u  ; 130 uA at Vgs 1.14 V overrides the load (gmid hv_nmos table)
 Xn2 high inb vss vss sg13_hv_nmos w=4u l=0.45u  ; 130 uA at Vgs 1.14 V overrides the load (gmid hv_nmos table)
 Xp1 low high vcc vcc sg13_hv_pmos w=0.5u l=2u  ; weak cross-coupled load
 Xp2 high low vcc vcc sg13_hv_pmos w=0.5u l=2u  ; weak cross-coupled load
 Xpb outb high vcc vcc sg13_hv_pmos w=4u l=0.45u  ; drives the pd switches
 Xnb outb high vss vss sg13_hv_nmos w=2u l=0.45u  ; drives the pd switches
-Xpo out outb vcc vcc sg13_hv_pmos w=2u l=0.45u  ; spare polarity
-Xno out outb vss vss sg13_hv_nmos w=1u l=0.45u  ; spare polarity
 .ends outstage_shift
 
 .subckt outstage drvp drvn outp outn mod0 mod1 mod2 mod3 bp0 bp1 bp2 bp3 bp4 bn0 bn1 bn2 bn3 bn4
@@ -45,34 +43,68 @@ Xin2 bn2 bn2b vlogic vss outstage_inv
 Xin3 bn3 bn3b vlogic vss outstage_inv
 Xin4 bn4 bn4b vlogic vss outstage_inv
 Xihalf half halfb vlogic vss outstage_inv
-Xshift pd pdb pdh pdbh vcc vss outstage_shift
+Xshift pd pdb pdbh vcc vss outstage_shift
+
+* switch drivers
+Xdm0 mod0b mod0on vlogic vss outstage_drive
+Xdm1 mod1b mod1on vlogic vss outstage_drive
+Xdm2 mod2b mod2on vlogic vss outstage_drive
+Xdm3 mod3b mod3on vlogic vss outstage_drive
+Xdp0 bp0b bp0on vlogic vss outstage_drive
+Xdp1 bp1b bp1on vlogic vss outstage_drive
+Xdp2 bp2b bp2on vlogic vss outstage_drive
+Xdp3 bp3b bp3on vlogic vss outstage_drive
+Xdp4 bp4b bp4on vlogic vss outstage_drive
+Xdn0 bn0b bn0on vlogic vss outstage_drive
+Xdn1 bn1b bn1on vlogic vss outstage_drive
+Xdn2 bn2b bn2on vlogic vss outstage_drive
+Xdn3 bn3b bn3on vlogic vss outstage_drive
+Xdn4 bn4b bn4on vlogic vss outstage_drive
+Xdhalf halfb halfon vlogic vss outstage_drive
 
 * reference input
-* iref alone would take about 100 ns to charge the 20 pF of DAC gates, so it is copied
-* ten times through a PMOS mirror into a 1 mA reference that drives the gate line.
-* The gate-drain resistors set each reference Vds near 0.3 V, the Vds of the mod DAC
-* and of every cascoded cell, so the mirror ratios hold.
+* iref is copied five times and doubled by a PMOS mirror into a 1 mA reference diode. A matched
+* pair of HBTs then copies the diode's gate voltage onto nref, so the 40 pF of DAC gates
+* are charged and held by an emitter follower of about 13 ohm.
 Xiref iref pdbh nsmall vss sg13_hv_nmos w=5u l=0.45u  ; opens iref in power-down, vcc-level gate
 Xrsmall nsmall dsmall vss rppd w=1u l=5.9u  ; 1.6 kohm, 160 mV below the gate at 100 uA
-Xmsmall dsmall nsmall vss vss sg13_lv_nmos w=10u l=0.5u  ; 10 uA/um, Vdsat 0.17 V at 0.5 um (gmid lv_nmos table)
+Xmsmall dsmall nsmall vss vss sg13_lv_nmos w=10u l=0.5u  ; 10 uA/um, Vdsat 0.18 V at 0.5 um (gmid lv_nmos table)
 Xmsoff nsmall pd vss vss sg13_lv_nmos w=1u l=0.13u  ; opens the small reference in power-down
-Xmcopy scopy nsmall vss vss sg13_lv_nmos w=100u l=0.5u ng=10  ; 1 mA copy
-Xmccopy pcopy vlogic scopy vss sg13_hv_nmos w=40u l=0.45u  ; keeps the LV copy below 1.2 V
-Xmpdiode pcopy pcopy vcc vcc sg13_hv_pmos w=200u l=1u ng=2  ; 5 uA/um at 1 um (gmid hv_pmos table)
-Xmpout nref pcopy vcc vcc sg13_hv_pmos w=200u l=1u ng=2  ; 1 mA into the gate line
+Xmcopy scopy nsmall vss vss sg13_lv_nmos w=50u l=0.5u ng=5  ; 0.5 mA copy
+Xmccopy pcopy vlogic scopy vss sg13_hv_nmos w=100u l=0.45u  ; 5 uA/um, Vgs 0.85 V leaves the LV copy 0.35 V (gmid hv_nmos table)
+Xmpdiode pcopy pcopy vcc vcc sg13_hv_pmos w=100u l=1u  ; 5 uA/um at 1 um (gmid hv_pmos table)
+Xmpout lift pcopy vcc vcc sg13_hv_pmos w=200u l=1u ng=2  ; 1 mA into the reference diode
 Xmpoff pcopy pdbh vcc vcc sg13_hv_pmos w=1u l=0.45u  ; turns the PMOS mirror off in power-down
-Xrref nref dref vss rppd w=10u l=5.9u  ; 160 ohm, 160 mV below the gate at 1 mA
-Xmref dref nref vss vss sg13_lv_nmos w=100u l=0.5u ng=10  ; ten 100 uA cells
+Xqlift lift lift gref vss npn13G2 Nx=4  ; 0.25 mA per emitter, Vce = Vbe
+Xrref gref dref vss rppd w=10u l=5.9u  ; 160 ohm, 160 mV below the gate at 1 mA
+Xmref dref gref vss vss sg13_lv_nmos w=100u l=0.5u ng=10  ; ten 100 uA cells
+Xmgoff gref pd vss vss sg13_lv_nmos w=4u l=0.13u  ; pulls the diode gate low in power-down
+
+* gate line follower
+* The collector sits on vlogic to keep Vce near 0.8 V, and the follower's sink is a diode
+* on nref itself, so its current density tracks the lifting HBT and nref equals gref.
+Xqline vlogic lift nref vss npn13G2 Nx=8  ; 0.25 mA per emitter like the lifting HBT
+Xrline nref dline vss rppd w=20u l=5.9u  ; 80 ohm, 160 mV below the gate at 2 mA
+Xmline dline nref vss vss sg13_lv_nmos w=200u l=0.5u ng=20  ; 2 mA follower sink
 Xmoff nref pd vss vss sg13_lv_nmos w=4u l=0.13u  ; pulls every mirror gate low in power-down
 
-* cascode gate bias for the DAC cells
-Xmcsink scs nref vss vss sg13_lv_nmos w=50u l=0.5u ng=5  ; 0.5 mA, charges the cascode gates in a few ns
-Xmccas pcas vlogic scs vss sg13_hv_nmos w=20u l=0.45u  ; keeps the LV cell below 1.2 V
-Xmcdiode pcas pcas vcc vcc sg13_hv_pmos w=100u l=1u  ; 5 uA/um at 1 um (gmid hv_pmos table)
-Xmcout vcas pcas vcc vcc sg13_hv_pmos w=100u l=1u  ; 1:1 copy into the bias resistor
+* cascode gate line for the DAC cells
+* The reference stack is an HV diode, an HBT diode and a resistor, so the DAC cascodes hold
+* every cell at 0.3 V of Vds, the Vds of the reference diode, over process and temperature.
+* An emitter follower of about 26 ohm takes the kicks of the bit cascodes switching on.
+Xmcsink scs nref vss vss sg13_lv_nmos w=20u l=0.5u ng=2  ; 0.2 mA for the reference stack
+Xmccas pcas vlogic scs vss sg13_hv_nmos w=40u l=0.45u  ; 5 uA/um, Vgs 0.85 V leaves the LV cell 0.35 V (gmid hv_nmos table)
+Xmcdiode pcas pcas vcc vcc sg13_hv_pmos w=40u l=1u  ; 5 uA/um at 1 um (gmid hv_pmos table)
+Xmcout casref pcas vcc vcc sg13_hv_pmos w=40u l=1u  ; 1:1 copy into the reference stack
 Xmcoff pcas pdbh vcc vcc sg13_hv_pmos w=1u l=0.45u  ; turns the PMOS mirror off in power-down
-Xrcas vcas vss vss rppd w=1u l=10.9u  ; 2.9 kohm, vcas near 1.45 V
-Xccas vcas vss cap_cmim w=10u l=10u  ; quiet gate line for the DAC cascodes
+Xqcd casref casref casmid vss npn13G2 Nx=1  ; 0.2 mA per emitter like the follower
+Xmcdc casmid casmid casbot vss sg13_hv_nmos w=9u l=0.45u  ; same 22 uA/um as the DAC cascodes (gmid hv_nmos table)
+Xrcas casbot vss vss rppd w=1u l=5.8u  ; 1.55 kohm, 0.31 V at 0.2 mA
+Xrcf vcc cfc vss rppd w=4u l=7.4u  ; 500 ohm, keeps the follower Vce under 1.6 V
+Xccf cfc vss cap_cmim w=30u l=30u  ; supplies the follower while a bit cascode switches on
+Xqcf cfc casref vcas vss npn13G2 Nx=5  ; 1 mA follower
+Xmcfcas vcas vlogic scf vss sg13_hv_nmos w=200u l=0.45u  ; keeps the LV sink below 0.4 V
+Xmcfsink scf nref vss vss sg13_lv_nmos w=100u l=0.5u ng=10  ; 1 mA follower sink
 
 * back-termination
 Xrbtp vcc outp vss rsil w=20u l=141.7u  ; 50.0 ohm, 20 um wide for 33 mA
@@ -100,63 +132,84 @@ Xqsn4 xp drvn tail vss npn13G2 Nx=2  ; 3.2 mA each when on at typical, fT 408 GH
 Xqsn5 xp drvn tail vss npn13G2 Nx=2  ; 3.2 mA each when on at typical, fT 408 GHz (npn13g2 table)
 
 * modulation DAC, 100 uA cells at the switch emitters
-Xgm0 nref mod0 mod0b gm0 vss outstage_gate
-Xgm1 nref mod1 mod1b gm1 vss outstage_gate
-Xgm2 nref mod2 mod2b gm2 vss outstage_gate
-Xgm3 nref mod3 mod3b gm3 vss outstage_gate
-Xmmod tail nref vss vss sg13_lv_nmos w=1050u l=0.5u ng=105  ; 10.5 mA at Vds 0.3 V, Vdsat 0.17 V (gmid lv_nmos table)
-Xmm0 tail gm0 vss vss sg13_lv_nmos w=70u l=0.5u ng=7  ; 0.7 mA
-Xmm1 tail gm1 vss vss sg13_lv_nmos w=140u l=0.5u ng=14  ; 1.4 mA
-Xmm2 tail gm2 vss vss sg13_lv_nmos w=280u l=0.5u ng=28  ; 2.8 mA
-Xmm3 tail gm3 vss vss sg13_lv_nmos w=560u l=0.5u ng=56  ; 5.6 mA
+* Every DAC cell gate stays on nref and the codes switch the cell drains, so a code step
+* draws no charge from the gate line and settles within a ns.
+Xmmod tail nref vss vss sg13_lv_nmos w=1050u l=0.5u ng=105  ; 10.5 mA at Vds 0.3 V, Vdsat 0.18 V (gmid lv_nmos table)
+Xmm0 dm0 nref vss vss sg13_lv_nmos w=70u l=0.5u ng=7  ; 0.7 mA
+Xmm1 dm1 nref vss vss sg13_lv_nmos w=140u l=0.5u ng=14  ; 1.4 mA
+Xmm2 dm2 nref vss vss sg13_lv_nmos w=280u l=0.5u ng=28  ; 2.8 mA
+Xmm3 dm3 nref vss vss sg13_lv_nmos w=560u l=0.5u ng=56  ; 5.6 mA
+Xsm0 tail mod0on dm0 vss sg13_lv_nmos w=35u l=0.13u  ; 20 uA/um, under 20 mV drop
+Xsm1 tail mod1on dm1 vss sg13_lv_nmos w=70u l=0.13u  ; 20 uA/um, under 20 mV drop
+Xsm2 tail mod2on dm2 vss sg13_lv_nmos w=140u l=0.13u  ; 20 uA/um, under 20 mV drop
+Xsm3 tail mod3on dm3 vss sg13_lv_nmos w=280u l=0.13u  ; 20 uA/um, under 20 mV drop
 
-* bias DAC gates, shared by each arm and its replica
-Xgp0 nref bp0 bp0b gp0 vss outstage_gate
-Xgp1 nref bp1 bp1b gp1 vss outstage_gate
-Xgp2 nref bp2 bp2b gp2 vss outstage_gate
-Xgp3 nref bp3 bp3b gp3 vss outstage_gate
-Xgp4 nref bp4 bp4b gp4 vss outstage_gate
-Xgn0 nref bn0 bn0b gn0 vss outstage_gate
-Xgn1 nref bn1 bn1b gn1 vss outstage_gate
-Xgn2 nref bn2 bn2b gn2 vss outstage_gate
-Xgn3 nref bn3 bn3b gn3 vss outstage_gate
-Xgn4 nref bn4 bn4b gn4 vss outstage_gate
-Xghalf nref half halfb ghalf vss outstage_gate
-
+* Each bit has its own cascode at the same current density, so every cell keeps the Vds
+* of the reference diode whatever the code.
 * bias DAC, outp arm
-Xmbcp xp vcas sbp vss sg13_hv_nmos w=400u l=0.45u ng=20  ; 34 uA/um at Vgs 1.1 V for 12.9 mA (gmid hv_nmos table)
-Xmbsp sbp nref vss vss sg13_lv_nmos w=30u l=0.5u ng=3  ; 0.3 mA standing
-Xmbhp sbp ghalf vss vss sg13_lv_nmos w=20u l=0.5u ng=2  ; 0.2 mA half step
-Xmbp0 sbp gp0 vss vss sg13_lv_nmos w=40u l=0.5u ng=4  ; 0.4 mA
-Xmbp1 sbp gp1 vss vss sg13_lv_nmos w=80u l=0.5u ng=8  ; 0.8 mA
-Xmbp2 sbp gp2 vss vss sg13_lv_nmos w=160u l=0.5u ng=16  ; 1.6 mA
-Xmbp3 sbp gp3 vss vss sg13_lv_nmos w=320u l=0.5u ng=32  ; 3.2 mA
-Xmbp4 sbp gp4 vss vss sg13_lv_nmos w=640u l=0.5u ng=64  ; 6.4 mA
+Xmbcps xp vcas cbps vss sg13_hv_nmos w=13.5u l=0.45u  ; 22 uA/um at Vgs 1.0 V (gmid hv_nmos table)
+Xmbsp cbps nref vss vss sg13_lv_nmos w=30u l=0.5u ng=3  ; 0.3 mA standing
+Xmbcph xp vcas cbph vss sg13_hv_nmos w=9u l=0.45u ng=1  ; 22 uA/um at Vgs 1.0 V (gmid hv_nmos table)
+Xsbph cbph halfon dbph vss sg13_lv_nmos w=10u l=0.13u  ; 20 uA/um, about 35 mV drop (gmid lv_nmos table)
+Xmbph dbph nref vss vss sg13_lv_nmos w=20u l=0.5u ng=2  ; 0.2 mA half step
+Xmbcp0 xp vcas cbp0 vss sg13_hv_nmos w=18u l=0.45u ng=1  ; 22 uA/um at Vgs 1.0 V (gmid hv_nmos table)
+Xsbp0 cbp0 bp0on dbp0 vss sg13_lv_nmos w=20u l=0.13u  ; 20 uA/um, about 35 mV drop (gmid lv_nmos table)
+Xmbp0 dbp0 nref vss vss sg13_lv_nmos w=40u l=0.5u ng=4  ; 0.4 mA
+Xmbcp1 xp vcas cbp1 vss sg13_hv_nmos w=36u l=0.45u ng=2  ; 22 uA/um at Vgs 1.0 V (gmid hv_nmos table)
+Xsbp1 cbp1 bp1on dbp1 vss sg13_lv_nmos w=40u l=0.13u  ; 20 uA/um, about 35 mV drop (gmid lv_nmos table)
+Xmbp1 dbp1 nref vss vss sg13_lv_nmos w=80u l=0.5u ng=8  ; 0.8 mA
+Xmbcp2 xp vcas cbp2 vss sg13_hv_nmos w=72u l=0.45u ng=4  ; 22 uA/um at Vgs 1.0 V (gmid hv_nmos table)
+Xsbp2 cbp2 bp2on dbp2 vss sg13_lv_nmos w=80u l=0.13u  ; 20 uA/um, about 35 mV drop (gmid lv_nmos table)
+Xmbp2 dbp2 nref vss vss sg13_lv_nmos w=160u l=0.5u ng=16  ; 1.6 mA
+Xmbcp3 xp vcas cbp3 vss sg13_hv_nmos w=144u l=0.45u ng=8  ; 22 uA/um at Vgs 1.0 V (gmid hv_nmos table)
+Xsbp3 cbp3 bp3on dbp3 vss sg13_lv_nmos w=160u l=0.13u  ; 20 uA/um, about 35 mV drop (gmid lv_nmos table)
+Xmbp3 dbp3 nref vss vss sg13_lv_nmos w=320u l=0.5u ng=32  ; 3.2 mA
+Xmbcp4 xp vcas cbp4 vss sg13_hv_nmos w=288u l=0.45u ng=16  ; 22 uA/um at Vgs 1.0 V (gmid hv_nmos table)
+Xsbp4 cbp4 bp4on dbp4 vss sg13_lv_nmos w=320u l=0.13u  ; 20 uA/um, about 35 mV drop (gmid lv_nmos table)
+Xmbp4 dbp4 nref vss vss sg13_lv_nmos w=640u l=0.5u ng=64  ; 6.4 mA
 
 * bias DAC, outn arm
-Xmbcn xn vcas sbn vss sg13_hv_nmos w=400u l=0.45u ng=20  ; 34 uA/um at Vgs 1.1 V for 12.9 mA (gmid hv_nmos table)
-Xmbsn sbn nref vss vss sg13_lv_nmos w=30u l=0.5u ng=3  ; 0.3 mA standing
-Xmbhn sbn ghalf vss vss sg13_lv_nmos w=20u l=0.5u ng=2  ; 0.2 mA half step
-Xmbn0 sbn gn0 vss vss sg13_lv_nmos w=40u l=0.5u ng=4  ; 0.4 mA
-Xmbn1 sbn gn1 vss vss sg13_lv_nmos w=80u l=0.5u ng=8  ; 0.8 mA
-Xmbn2 sbn gn2 vss vss sg13_lv_nmos w=160u l=0.5u ng=16  ; 1.6 mA
-Xmbn3 sbn gn3 vss vss sg13_lv_nmos w=320u l=0.5u ng=32  ; 3.2 mA
-Xmbn4 sbn gn4 vss vss sg13_lv_nmos w=640u l=0.5u ng=64  ; 6.4 mA
+Xmbcns xn vcas cbns vss sg13_hv_nmos w=13.5u l=0.45u  ; 22 uA/um at Vgs 1.0 V (gmid hv_nmos table)
+Xmbsn cbns nref vss vss sg13_lv_nmos w=30u l=0.5u ng=3  ; 0.3 mA standing
+Xmbcnh xn vcas cbnh vss sg13_hv_nmos w=9u l=0.45u ng=1  ; 22 uA/um at Vgs 1.0 V (gmid hv_nmos table)
+Xsbnh cbnh halfon dbnh vss sg13_lv_nmos w=10u l=0.13u  ; 20 uA/um, about 35 mV drop (gmid lv_nmos table)
+Xmbnh dbnh nref vss vss sg13_lv_nmos w=20u l=0.5u ng=2  ; 0.2 mA half step
+Xmbcn0 xn vcas cbn0 vss sg13_hv_nmos w=18u l=0.45u ng=1  ; 22 uA/um at Vgs 1.0 V (gmid hv_nmos table)
+Xsbn0 cbn0 bn0on dbn0 vss sg13_lv_nmos w=20u l=0.13u  ; 20 uA/um, about 35 mV drop (gmid lv_nmos table)
+Xmbn0 dbn0 nref vss vss sg13_lv_nmos w=40u l=0.5u ng=4  ; 0.4 mA
+Xmbcn1 xn vcas cbn1 vss sg13_hv_nmos w=36u l=0.45u ng=2  ; 22 uA/um at Vgs 1.0 V (gmid hv_nmos table)
+Xsbn1 cbn1 bn1on dbn1 vss sg13_lv_nmos w=40u l=0.13u  ; 20 uA/um, about 35 mV drop (gmid lv_nmos table)
+Xmbn1 dbn1 nref vss vss sg13_lv_nmos w=80u l=0.5u ng=8  ; 0.8 mA
+Xmbcn2 xn vcas cbn2 vss sg13_hv_nmos w=72u l=0.45u ng=4  ; 22 uA/um at Vgs 1.0 V (gmid hv_nmos table)
+Xsbn2 cbn2 bn2on dbn2 vss sg13_lv_nmos w=80u l=0.13u  ; 20 uA/um, about 35 mV drop (gmid lv_nmos table)
+Xmbn2 dbn2 nref vss vss sg13_lv_nmos w=160u l=0.5u ng=16  ; 1.6 mA
+Xmbcn3 xn vcas cbn3 vss sg13_hv_nmos w=144u l=0.45u ng=8  ; 22 uA/um at Vgs 1.0 V (gmid hv_nmos table)
+Xsbn3 cbn3 bn3on dbn3 vss sg13_lv_nmos w=160u l=0.13u  ; 20 uA/um, about 35 mV drop (gmid lv_nmos table)
+Xmbn3 dbn3 nref vss vss sg13_lv_nmos w=320u l=0.5u ng=32  ; 3.2 mA
+Xmbcn4 xn vcas cbn4 vss sg13_hv_nmos w=288u l=0.45u ng=16  ; 22 uA/um at Vgs 1.0 V (gmid hv_nmos table)
+Xsbn4 cbn4 bn4on dbn4 vss sg13_lv_nmos w=320u l=0.13u  ; 20 uA/um, about 35 mV drop (gmid lv_nmos table)
+Xmbn4 dbn4 nref vss vss sg13_lv_nmos w=640u l=0.5u ng=64  ; 6.4 mA
 
 * cascode base generator, outp arm
 * The replica is 7 x Rbt carrying 0.1 of the arm's bias current, so the base moves by
 * 0.7 of the output's code shift. The offset cell sets the idle cascode Vce below 1.6 V
 * at fast_cold and the loaded one above 0.5 V at slow_hot.
 Xrrp vcc rrp vss rsil w=2u l=99.2u  ; 350 ohm, 7 x Rbt
-Xmrcp rrp vcas srp vss sg13_hv_nmos w=40u l=0.45u ng=2  ; 1.4 mA at most, 35 uA/um (gmid hv_nmos table)
+Xmrcp rrp vcas srp vss sg13_hv_nmos w=64u l=0.45u ng=4  ; 1.4 mA at most, 22 uA/um keeps the cells out of triode (gmid hv_nmos table)
 Xmrop srp nref vss vss sg13_lv_nmos w=10u l=0.5u ng=10  ; 0.1 mA offset, 35 mV at typical
 Xmrsp srp nref vss vss sg13_lv_nmos w=3u l=0.5u ng=3  ; 0.1 x standing
-Xmrhp srp ghalf vss vss sg13_lv_nmos w=2u l=0.5u ng=2  ; 0.1 x half step
-Xmrp0 srp gp0 vss vss sg13_lv_nmos w=4u l=0.5u ng=4  ; 0.1 x bit 0
-Xmrp1 srp gp1 vss vss sg13_lv_nmos w=8u l=0.5u ng=8  ; 0.1 x bit 1
-Xmrp2 srp gp2 vss vss sg13_lv_nmos w=16u l=0.5u ng=16  ; 0.1 x bit 2
-Xmrp3 srp gp3 vss vss sg13_lv_nmos w=32u l=0.5u ng=32  ; 0.1 x bit 3
-Xmrp4 srp gp4 vss vss sg13_lv_nmos w=64u l=0.5u ng=64  ; 0.1 x bit 4
+Xmrhp drhp nref vss vss sg13_lv_nmos w=2u l=0.5u ng=2  ; 0.1 x half step
+Xmrp0 drp0 nref vss vss sg13_lv_nmos w=4u l=0.5u ng=4  ; 0.1 x bit 0
+Xmrp1 drp1 nref vss vss sg13_lv_nmos w=8u l=0.5u ng=8  ; 0.1 x bit 1
+Xmrp2 drp2 nref vss vss sg13_lv_nmos w=16u l=0.5u ng=16  ; 0.1 x bit 2
+Xmrp3 drp3 nref vss vss sg13_lv_nmos w=32u l=0.5u ng=32  ; 0.1 x bit 3
+Xmrp4 drp4 nref vss vss sg13_lv_nmos w=64u l=0.5u ng=64  ; 0.1 x bit 4
+Xsrhp srp halfon drhp vss sg13_lv_nmos w=1u l=0.13u  ; 0.1 x half switch
+Xsrp0 srp bp0on drp0 vss sg13_lv_nmos w=2u l=0.13u  ; 0.1 x bit 0 switch
+Xsrp1 srp bp1on drp1 vss sg13_lv_nmos w=4u l=0.13u  ; 0.1 x bit 1 switch
+Xsrp2 srp bp2on drp2 vss sg13_lv_nmos w=8u l=0.13u  ; 0.1 x bit 2 switch
+Xsrp3 srp bp3on drp3 vss sg13_lv_nmos w=16u l=0.13u  ; 0.1 x bit 3 switch
+Xsrp4 srp bp4on drp4 vss sg13_lv_nmos w=32u l=0.13u  ; 0.1 x bit 4 switch
 Xqbp vcc rrp vbp vss npn13G2 Nx=4  ; 0.1 mA per emitter keeps Vbe low for the idle arm (npn13g2 table)
 Xmfcp vbp vlogic sfp vss sg13_hv_nmos w=20u l=0.45u  ; gate on vlogic, so the follower never waits for vcas at wake-up
 Xmfsp sfp nref vss vss sg13_lv_nmos w=40u l=0.5u ng=4  ; 0.4 mA, so the follower keeps up when the replica steps down
@@ -164,15 +217,21 @@ Xcbp vbp vss cap_cmim w=8u l=8u  ; holds the base while the cascode current step
 
 * cascode base generator, outn arm
 Xrrn vcc rrn vss rsil w=2u l=99.2u  ; 350 ohm, 7 x Rbt
-Xmrcn rrn vcas srn vss sg13_hv_nmos w=40u l=0.45u ng=2  ; 1.4 mA at most, 35 uA/um (gmid hv_nmos table)
+Xmrcn rrn vcas srn vss sg13_hv_nmos w=64u l=0.45u ng=4  ; 1.4 mA at most, 22 uA/um keeps the cells out of triode (gmid hv_nmos table)
 Xmron srn nref vss vss sg13_lv_nmos w=10u l=0.5u ng=10  ; 0.1 mA offset, 35 mV at typical
 Xmrsn srn nref vss vss sg13_lv_nmos w=3u l=0.5u ng=3  ; 0.1 x standing
-Xmrhn srn ghalf vss vss sg13_lv_nmos w=2u l=0.5u ng=2  ; 0.1 x half step
-Xmrn0 srn gn0 vss vss sg13_lv_nmos w=4u l=0.5u ng=4  ; 0.1 x bit 0
-Xmrn1 srn gn1 vss vss sg13_lv_nmos w=8u l=0.5u ng=8  ; 0.1 x bit 1
-Xmrn2 srn gn2 vss vss sg13_lv_nmos w=16u l=0.5u ng=16  ; 0.1 x bit 2
-Xmrn3 srn gn3 vss vss sg13_lv_nmos w=32u l=0.5u ng=32  ; 0.1 x bit 3
-Xmrn4 srn gn4 vss vss sg13_lv_nmos w=64u l=0.5u ng=64  ; 0.1 x bit 4
+Xmrhn drhn nref vss vss sg13_lv_nmos w=2u l=0.5u ng=2  ; 0.1 x half step
+Xmrn0 drn0 nref vss vss sg13_lv_nmos w=4u l=0.5u ng=4  ; 0.1 x bit 0
+Xmrn1 drn1 nref vss vss sg13_lv_nmos w=8u l=0.5u ng=8  ; 0.1 x bit 1
+Xmrn2 drn2 nref vss vss sg13_lv_nmos w=16u l=0.5u ng=16  ; 0.1 x bit 2
+Xmrn3 drn3 nref vss vss sg13_lv_nmos w=32u l=0.5u ng=32  ; 0.1 x bit 3
+Xmrn4 drn4 nref vss vss sg13_lv_nmos w=64u l=0.5u ng=64  ; 0.1 x bit 4
+Xsrhn srn halfon drhn vss sg13_lv_nmos w=1u l=0.13u  ; 0.1 x half switch
+Xsrn0 srn bn0on drn0 vss sg13_lv_nmos w=2u l=0.13u  ; 0.1 x bit 0 switch
+Xsrn1 srn bn1on drn1 vss sg13_lv_nmos w=4u l=0.13u  ; 0.1 x bit 1 switch
+Xsrn2 srn bn2on drn2 vss sg13_lv_nmos w=8u l=0.13u  ; 0.1 x bit 2 switch
+Xsrn3 srn bn3on drn3 vss sg13_lv_nmos w=16u l=0.13u  ; 0.1 x bit 3 switch
+Xsrn4 srn bn4on drn4 vss sg13_lv_nmos w=32u l=0.13u  ; 0.1 x bit 4 switch
 Xqbn vcc rrn vbn vss npn13G2 Nx=4  ; 0.1 mA per emitter keeps Vbe low for the idle arm (npn13g2 table)
 Xmfcn vbn vlogic sfn vss sg13_hv_nmos w=20u l=0.45u  ; gate on vlogic, so the follower never waits for vcas at wake-up
 Xmfsn sfn nref vss vss sg13_lv_nmos w=40u l=0.5u ng=4  ; 0.4 mA, so the follower keeps up when the replica steps down

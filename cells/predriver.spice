@@ -5,18 +5,16 @@ Xp out in vlogic vlogic sg13_lv_pmos w=2u l=0.13u  ; static control line, minimu
 Xn out in vss vss sg13_lv_nmos w=1u l=0.13u  ; static control line, minimum length
 .ends predriver_inv
 
-* vlogic to vdd level shifter, out follows in
+* vlogic to vdd level shifter, outb is the inverse of in
 * The latch pulls its low side down fast but lets the weak loads raise the other side
-* slowly, so both outputs are buffered and wake-up only waits for a pull-down.
-.subckt predriver_shift in inb out outb vdd vss
+* slowly, so outb is buffered from the side that is pulled down at wake-up.
+.subckt predriver_shift in inb outb vdd vss
 Xn1 low in vss vss sg13_hv_nmos w=4u l=0.45u  ; 130 uA at Vgs 1.14 V overrides the load (gmid hv_nmos table)
 Xn2 high inb vss vss sg13_hv_nmos w=4u l=0.45u  ; 130 uA at Vgs 1.14 V overrides the load (gmid hv_nmos table)
 Xp1 low high vdd vdd sg13_hv_pmos w=0.5u l=2u  ; weak cross-coupled load
 Xp2 high low vdd vdd sg13_hv_pmos w=0.5u l=2u  ; weak cross-coupled load
 Xpb outb high vdd vdd sg13_hv_pmos w=4u l=0.45u  ; drives the pd switches
 Xnb outb high vss vss sg13_hv_nmos w=2u l=0.45u  ; drives the pd switches
-Xpo out outb vdd vdd sg13_hv_pmos w=2u l=0.45u  ; spare polarity
-Xno out outb vss vss sg13_hv_nmos w=1u l=0.45u  ; spare polarity
 .ends predriver_shift
 
 .subckt predriver sp sn hold drvp drvn pd iref vlogic vdd vss
@@ -25,19 +23,19 @@ Xno out outb vss vss sg13_hv_nmos w=1u l=0.45u  ; spare polarity
 Xipd pd pdb vlogic vss predriver_inv
 Xihold hold holdb vlogic vss predriver_inv
 Xibuffer holdb holdon vlogic vss predriver_inv
-Xshift pd pdb pdh pdbh vdd vss predriver_shift
+Xshift pd pdb pdbh vdd vss predriver_shift
 
 * reference input
-* iref is copied ten times through a PMOS mirror into a 1 mA reference, so the 7 pF of
+* iref is copied five times and doubled by a PMOS mirror into a 1 mA reference, so the 7 pF of
 * gates on the line settle within a few ns of wake-up. The gate-drain resistors set each
 * reference Vds near 0.3 V, close to the Vds of the cascoded cells.
 Xiref iref pdbh nsmall vss sg13_hv_nmos w=5u l=0.45u  ; opens iref in power-down, vdd-level gate
 Xrsmall nsmall dsmall vss rppd w=1u l=5.9u  ; 1.6 kohm, 160 mV below the gate at 100 uA
 Xmsmall dsmall nsmall vss vss sg13_lv_nmos w=10u l=0.5u  ; 10 uA/um, Vdsat 0.17 V at 0.5 um (gmid lv_nmos table)
 Xmsoff nsmall pd vss vss sg13_lv_nmos w=1u l=0.13u  ; opens the small reference in power-down
-Xmcopy scopy nsmall vss vss sg13_lv_nmos w=100u l=0.5u ng=10  ; 1 mA copy
-Xmccopy pcopy vlogic scopy vss sg13_hv_nmos w=40u l=0.45u  ; keeps the LV copy below 1.2 V
-Xmpdiode pcopy pcopy vdd vdd sg13_hv_pmos w=200u l=1u ng=2  ; 5 uA/um at 1 um (gmid hv_pmos table)
+Xmcopy scopy nsmall vss vss sg13_lv_nmos w=50u l=0.5u ng=5  ; 0.5 mA copy
+Xmccopy pcopy vlogic scopy vss sg13_hv_nmos w=100u l=0.45u  ; 5 uA/um, Vgs 0.85 V leaves the LV copy 0.35 V (gmid hv_nmos table)
+Xmpdiode pcopy pcopy vdd vdd sg13_hv_pmos w=100u l=1u  ; 5 uA/um at 1 um (gmid hv_pmos table)
 Xmpout nref pcopy vdd vdd sg13_hv_pmos w=200u l=1u ng=2  ; 1 mA into the gate line
 Xmpoff pcopy pdbh vdd vdd sg13_hv_pmos w=1u l=0.45u  ; turns the PMOS mirror off in power-down
 Xrref nref dref vss rppd w=10u l=5.9u  ; 160 ohm, 160 mV below the gate at 1 mA
@@ -58,19 +56,42 @@ Xralivehold holdtail alivehold vss rhigh w=0.5u l=110u  ; about 290 kohm
 Xmalivedata alivedata pdb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; open in power-down
 Xmalivehold alivehold pdb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; open in power-down
 
+* input followers, five instances a side
+* The pair works one Vbe below the inputs, so its collectors on the rail keep about 1.2 V
+* of Vce instead of saturating.
+Xqip1 vdd sp basep vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
+Xqip2 vdd sp basep vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
+Xqip3 vdd sp basep vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
+Xqip4 vdd sp basep vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
+Xqip5 vdd sp basep vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
+Xqin1 vdd sn basen vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
+Xqin2 vdd sn basen vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
+Xqin3 vdd sn basen vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
+Xqin4 vdd sn basen vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
+Xqin5 vdd sn basen vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
+Xmicp basep vlogic sinkip vss sg13_hv_nmos w=200u l=0.45u  ; 5 uA/um, keeps the LV sink below 0.4 V (gmid hv_nmos table)
+Xmicn basen vlogic sinkin vss sg13_hv_nmos w=200u l=0.45u  ; 5 uA/um, keeps the LV sink below 0.4 V (gmid hv_nmos table)
+Xmisp sinkip nref vss vss sg13_lv_nmos w=100u l=0.5u ng=10  ; 1 mA
+Xmisn sinkin nref vss vss sg13_lv_nmos w=100u l=0.5u ng=10  ; 1 mA
+
+* hold pair base, one Vbe below vdd like the followed inputs
+Xqhb vdd vdd holdbase vss npn13G2 Nx=1  ; 0.2 mA, Vce = Vbe
+Xmhbc holdbase vlogic sinkhb vss sg13_hv_nmos w=40u l=0.45u  ; 5 uA/um, keeps the LV sink below 0.4 V (gmid hv_nmos table)
+Xmhbs sinkhb nref vss vss sg13_lv_nmos w=20u l=0.5u ng=2  ; 0.2 mA
+
 * data pair, five instances a side
 * Each instance has its own 250 ohm, 50 ohm a side, so 4 mA switches fully at 0.4 V
 * input and the middle level stays linear.
-Xqdp1 cn sp emitp1 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqdp2 cn sp emitp2 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqdp3 cn sp emitp3 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqdp4 cn sp emitp4 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqdp5 cn sp emitp5 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqdn1 cp sn emitn1 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqdn2 cp sn emitn2 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqdn3 cp sn emitn3 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqdn4 cp sn emitn4 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqdn5 cp sn emitn5 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqdp1 cn basep emitp1 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqdp2 cn basep emitp2 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqdp3 cn basep emitp3 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqdp4 cn basep emitp4 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqdp5 cn basep emitp5 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqdn1 cp basen emitn1 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqdn2 cp basen emitn2 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqdn3 cp basen emitn3 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqdn4 cp basen emitn4 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqdn5 cp basen emitn5 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
 Xrdp1 emitp1 datatail vss rppd w=2u l=1.65u  ; 250 ohm degeneration
 Xrdp2 emitp2 datatail vss rppd w=2u l=1.65u  ; 250 ohm degeneration
 Xrdp3 emitp3 datatail vss rppd w=2u l=1.65u  ; 250 ohm degeneration
@@ -83,16 +104,16 @@ Xrdn4 emitn4 datatail vss rppd w=2u l=1.65u  ; 250 ohm degeneration
 Xrdn5 emitn5 datatail vss rppd w=2u l=1.65u  ; 250 ohm degeneration
 
 * hold pair, splits the tail equally into both loads
-Xqhp1 cp vdd holdp1 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhp2 cp vdd holdp2 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhp3 cp vdd holdp3 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhp4 cp vdd holdp4 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhp5 cp vdd holdp5 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhn1 cn vdd holdn1 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhn2 cn vdd holdn2 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhn3 cn vdd holdn3 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhn4 cn vdd holdn4 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhn5 cn vdd holdn5 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhp1 cp holdbase holdp1 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhp2 cp holdbase holdp2 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhp3 cp holdbase holdp3 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhp4 cp holdbase holdp4 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhp5 cp holdbase holdp5 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhn1 cn holdbase holdn1 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhn2 cn holdbase holdn2 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhn3 cn holdbase holdn3 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhn4 cn holdbase holdn4 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhn5 cn holdbase holdn5 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
 Xrhp1 holdp1 holdtail vss rppd w=2u l=1.65u  ; 250 ohm, split set by resistor matching
 Xrhp2 holdp2 holdtail vss rppd w=2u l=1.65u  ; 250 ohm, split set by resistor matching
 Xrhp3 holdp3 holdtail vss rppd w=2u l=1.65u  ; 250 ohm, split set by resistor matching
@@ -111,16 +132,17 @@ Xrln rail cn vss rppd w=8u l=1.65u  ; 62.5 ohm, 0.25 V differential drive at 4 m
 * rail shunt, about 2.5 Vbe above vss
 * The rail sits two Vbe and 0.45 V above ground, so the drive common mode is one Vbe
 * above the switch emitters whatever vdd does.
-Xqrail rail railbase vss vss npn13G2 Nx=2  ; about 2.5 mA of shunt current, 1.2 mA per emitter like the switches (npn13g2 table)
+Xqdrop rail rail raildrop vss npn13G2 Nx=2  ; takes one Vbe, so the shunt Vce stays under 1.6 V
+Xqrail raildrop railbase vss vss npn13G2 Nx=2  ; about 2.5 mA of shunt current, 1.2 mA per emitter like the switches (npn13g2 table)
 Xrupper rail railbase vss rppd w=1u l=22.6u  ; 5.9 kohm, sets the multiple
 Xrlower railbase vss vss rppd w=1u l=13.6u  ; 3.6 kohm, 0.25 mA divider
-Xcrail rail vss cap_cmim w=30u l=30u  ; keeps the rail quiet during common-mode steps
+Xcrail rail vdd cap_cmim w=30u l=30u  ; keeps the rail quiet, tied to vdd so the rail rises with vdd at power-up
 
 * rail feed, a PMOS mirror from vdd
 * The feed PMOS works down to 0.15 V of Vds at slow_cold, so it is wide and short.
-Xmfsink feedsink nref vss vss sg13_lv_nmos w=20u l=0.5u ng=2  ; 0.2 mA reference for the PMOS mirror
-Xmfcas feedgate vlogic feedsink vss sg13_hv_nmos w=10u l=0.45u  ; keeps the LV cell below 1.2 V
-Xmfdiode feedgate feedgate vdd vdd sg13_lv_pmos w=25u l=0.13u  ; 8 uA/um at Vgs 0.55 V (gmid lv_pmos table)
+Xmfsink feedsink nref vss vss sg13_lv_nmos w=100u l=0.5u ng=10  ; 1 mA reference, charges the 2 pF feed gate line in about 1 ns
+Xmfcas feedgate vlogic feedsink vss sg13_hv_nmos w=200u l=0.45u  ; 5 uA/um, leaves the LV cell 0.35 V (gmid hv_nmos table)
+Xmfdiode feedgate feedgate vdd vdd sg13_lv_pmos w=125u l=0.13u ng=5  ; 8 uA/um at Vgs 0.55 V (gmid lv_pmos table)
 Xmfeed rail feedgate vdd vdd sg13_lv_pmos w=875u l=0.13u ng=35  ; 7 mA into the rail
 Xmfoff feedgate pdbh vdd vdd sg13_hv_pmos w=1u l=0.45u  ; turns the feed off in power-down
 
@@ -142,5 +164,5 @@ Xmcasn drvn vlogic sinkn vss sg13_lv_nmos w=60u l=0.13u  ; 85 uA/um at Vgs 0.7 V
 Xmsinkp sinkp nref vss vss sg13_lv_nmos w=500u l=0.5u ng=50  ; 5 mA
 Xmsinkn sinkn nref vss vss sg13_lv_nmos w=500u l=0.5u ng=50  ; 5 mA
 
-Xwires cp cn datatail holdtail drvp drvn vss predriver_wires
+Xwires cp cn datatail holdtail drvp drvn basep basen vss predriver_wires
 .ends predriver

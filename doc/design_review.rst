@@ -90,3 +90,61 @@ First review
      - The locked row asks for 14.
      - The reset test, which comes with the logic's benches. It is not built yet and is
        in ``signoff/pending``.
+
+Second review
+-------------
+
+A second reading of the plan raised five more cases. Each was checked against the circuits
+as built, and the shortest run that shows it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - One cascode-base generator for two independent bias codes. At slow_hot with
+       bp = 31 and bn = 0 the idle arm's cascode would see about 2.0 V, and equal
+       targets in every wake-up run hide crossed code or comparator wiring.
+     - Risks vce_max and cal_error.
+     - Each arm has its own generator, fed by a copy of its own bias DAC.
+     - ``headroom`` sweeps the code pairs (0, 31) and (31, 0) at every corner. The
+       project row cal_error_unequal runs ``wakeup`` at slow_hot with 420 mV on arm p
+       and 900 mV on arm n.
+   * - S2
+     - Eye, errors and swing were judged only at bias code 16, where the cascodes are
+       fast. At the code that calibration picks for 420 mV at slow_hot, the idle
+       cascode carries 0.5 mA and its emitter node is several times slower.
+     - Could hide a closed eye after a valid calibration.
+     - ``channel`` takes a parameter ``bias_target_mv`` and then runs at the codes
+       (with ``half`` high) that the search would pick for that target.
+     - Project rows prbs_errors_calibrated, eye_upper_calibrated, eye_lower_calibrated
+       and swing_calibrated at slow_hot, for 420 and 900 mV. Power stays at code 16.
+   * - S3
+     - No run puts the extracted precoder and encoder together inside the whole
+       channel, so a skew between their extracted clock paths would pass every row.
+     - Risks the PRBS7 and eye rows after layout.
+     - A configuration that runs both extracted blocks and their connecting wiring in
+       the whole channel, held to the PRBS7, eye and swing rows at every corner.
+     - Not built yet, since the core is not drawn. It stands in ``signoff/pending`` as
+       ``extracted-channel``.
+   * - S4
+     - The calibration budget left out the adder, predriver pair and follower offsets,
+       which move the middle data level but not the held level (about 24 mV at slow_hot
+       with single instances).
+     - Risks cal_error_mismatch.
+     - The adder pairs, the predriver's input pair and its followers are built from
+       five separate instances a side, like the comparator and switch pairs.
+     - cal_error_mismatch at typical. The larger mismatch run at slow_hot judged at
+       3 sigma is not run yet and stands in ``signoff/pending``.
+   * - S5
+     - Latch A on the raw clock and latch B on the dummy gate's clock left about zero
+       hold margin, so new data could race through both latches.
+     - Risks the eye width and errors.
+     - Both encoder latches are clocked from the dummy gate's output, like the
+       precoder's flip-flop.
+     - ``channel`` (rows prbs_errors_typical, prbs_errors, eye rows).

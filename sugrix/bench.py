@@ -168,7 +168,22 @@ def trim_mod_code(setting, bias_low=0, bias_high=31, bias_mod=8):
         rbt = trim.back_termination(levels[bias_mod, column], levels[16, column], bias_low, bias_high)
         arms.append((rbt, list(levels[:16, column])))
     code, swings = trim.choose(setting.vcc, arms, bias_low)
+    setting.held = levels
     return code, swings, [rbt for rbt, _ in arms]
+
+
+def calibrated_codes(setting, modcode, target_mv, bias_mod=8, bias_high=31):
+    """Bias codes the search would settle on for a target, from the trim's held levels.
+
+    The search keeps a bit while the arm is still above vcc - target, so each arm ends on
+    the highest such code, to which half then adds half a step.
+    """
+    codes = []
+    for column in range(2):
+        step = (setting.held[bias_mod, column] - setting.held[16, column]) / bias_high
+        room = setting.held[modcode, column] - (setting.vcc - target_mv / 1000)
+        codes.append(int(min(bias_high, max(0, np.floor(room / step)))))
+    return codes
 
 
 def read_columns(path):

@@ -74,7 +74,7 @@ def run(deck, folder, timeout=3600):
 def values(log):
     """Every 'name = number' line of a log, last one wins."""
     found = {}
-    for name, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", log):
+    for name, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s*$|\s+(?:from|at|with)=)", log):
         found[name.lower()] = float(number)
     return found
 

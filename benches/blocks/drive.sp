@@ -4,9 +4,9 @@ drive bench: predriver and output stage at 25 Gb/s into bond wires and EAM arms
 .include $ROOT/cells/outstage.spice
 .include $ROOT/cells/wires/outstage.spice
 
-* The HBT self-heating model can stall Newton near zero current, so the transient gets
-* more iterations per step than the default.
-.option itl4=100
+* The HBT self-heating model can stall the transient while currents start up, so every
+* junction gets 1 nS of gmin and each step more Newton iterations than the default.
+.option itl4=100 gmin=1e-9
 
 * supplies ramp up from zero
 * The operating point of the whole chain does not converge in ngspice, so every run

@@ -1,10 +1,12 @@
 * Estimated wire loads of the predriver
 
-.subckt predriver_wires cp cn datatail holdtail drvp drvn vss
+.subckt predriver_wires cp cn datatail holdtail drvp drvn basep basen vss
 Xw1 cp vss cparasitic c=10f
 Xw2 cn vss cparasitic c=10f
 Xw3 datatail vss cparasitic c=5f
 Xw4 holdtail vss cparasitic c=5f
 Xw5 drvp vss cparasitic c=20f
 Xw6 drvn vss cparasitic c=20f
+Xw7 basep vss cparasitic c=10f
+Xw8 basen vss cparasitic c=10f
 .ends predriver_wires

@@ -1,0 +1,78 @@
+# Sugrix
+
+Sugrix is one channel of a 25 Gb/s duobinary driver for a push-pull EAM pair, built on
+IHP SG13G2 with npn13G2 HBTs. An NRZ stream is precoded on chip by a data-gated divider,
+turned into three levels by a delay-and-add encoder, and driven onto the two EAM arms by
+a cascoded HBT current switch with 50 ohm rsil back-termination to the 3.3 V rail. At
+every wake-up a comparator on each arm and a successive-approximation search set each
+arm's reverse bias, with the data clock stopped. Every analog block is a hand-written
+SPICE subcircuit at transistor level, and the calibration logic is SystemVerilog
+synthesised to the kit's standard cells.
+
+```
+dinp/n ── inbuf ── D-latch ── precoder (gated clock, toggle flip-flop) ──┬─────────────► adder in1
+clkinp/n ── clock buffer ──┴───────┴──── dummy gate ── latch A ── latch B ─┴───────────► adder in2
+adder ── predriver (ground-referenced followers) ── outstage ── outp/outn ── bond wire ── EAM arm
+outp/outn ── rppd divider ── comparator (x2) ── bias_cal ── bias codes, half, hold ── outstage
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make sim` | Runs the channel bench at the typical corner through `signoff sim` and writes the eye plot to `build/eye_typical.png`. |
+| `make test` | Runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. |
+
+`make` alone synthesises `bias_cal` with Yosys and writes its SPICE netlist to
+`build/bias_cal.spice`, which the wake-up and power-down benches include. `make sizing`
+writes the npn13G2 and MOS sizing tables into `build/sizing/`, and `make blocks` runs the
+block benches in `benches/blocks/` at one corner (`CORNER=slow_hot`, say).
+
+The project needs `signoff`, the sign-off command installed on this machine kind, as well
+as ngspice, Yosys and the SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python
+packages (numpy, pytest, matplotlib) and calls `make test`. Only a run whose last line is
+`SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the verdict is
+`SIGNOFF OPEN`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `cells/` | One SPICE subcircuit a block, and `sugrix.spice`, the channel that instantiates them with the logic |
+| `cells/wires/` | Each block's estimated wire loads, kept apart so they can go when the block is drawn |
+| `rtl/` | `bias_cal.sv`, its Yosys script and the JSON-to-SPICE netlist writer |
+| `benches/` | The channel's benches: `channel.py`, `headroom.py`, `wakeup.py`, `powerdown.sp`, `comparator.sp`, and the fixture with the reference mirror and EAM arms |
+| `benches/blocks/` | Block benches used while designing |
+| `sugrix/` | Measurement code: PRBS7, the bit-true precoder and encoder, the eye and error count, the DC trim, ngspice runs |
+| `sizing/` | Scripts that build the gm/ID, fT, Vbe and CML delay tables |
+| `signoff/` | The configuration, the locked limits and the list of open items |
+| `tests/` | pytest tests, synthetic waveforms in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | The design review table and the notes on design failures |
+
+## How the benches drive the channel
+
+The benches drive the channel as it will sit in the system. Data and clock arrive as
+100 ohm differential sources with 15 ps edges (25 GHz clock, data changing on its
+falling edge). Each output sees 50 fF of pad, a 0.2 nH bond wire with Q = 10 at
+12.5 GHz, and an EAM arm (a junction to vcc of 80 fF zero-bias capacitance, VJ 0.8 V,
+M 0.5, with 10 ohm in series). Each block's 100 uA `iref` comes from a copy of a PMOS
+mirror on vdd. The mirror's own master branch stands for the reference generator
+outside the IP and has a rail of its own, so the supply currents count the seven
+copies that the channel draws and not the reference. `ref` reaches each comparator
+through 50 ohm at vcc less the target.
+
+The channel's operating point does not converge in ngspice (the kit's VBIC self-heating
+returns NaN at the first Newton step), so no bench asks for one. Each transient starts
+from rails ramped up from zero over 2 ns, and DC work is a staircase transient that holds
+each state for one segment and samples its end. The channel bench waits 22 ns for the
+blocks to bias up before the clock starts.
+
+The mod code is chosen by one DC rule at each bench's own corner and mismatch sample
+(`sugrix.trim`): with `hold` high, Rbt is read from the held level at bias codes 0 and 31,
+Imod from the held level at each mod code, and the code whose 2 x Rbt x Imod is nearest
+1.6 V is taken. The channel, headroom and wake-up benches each run it and print
+`modcode`.
