@@ -25,6 +25,7 @@ sim: logic
 	@echo "eye plot: build/eye_$(CORNER).png"
 
 blocks:
+	$(PYTHON) benches/blocks/coding_stimulus.py
 	for deck in benches/blocks/*.sp; do $(PYTHON) -m sugrix.spice $$deck --corner $(CORNER) > /dev/null || exit 1; echo "$$deck passed at $(CORNER)"; done
 
 test: logic

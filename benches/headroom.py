@@ -1,4 +1,4 @@
-"""Headroom bench: Vce of every driver HBT over bias codes, half, data states and mod codes."""
+"""Headroom bench: Vce of every predriver and output-stage HBT over codes, half, data states and mod codes."""
 
 import argparse
 import sys
@@ -30,16 +30,18 @@ def main():
     setting = bench.Setting(args.corner)
     modcode, _, _ = bench.trim_mod_code(setting)
 
+    # the output stage and the predriver that sets its switch emitters; the comparators load the outputs
     hbts = []
     for name, nets, cell in bench.DRIVER:
-        hbts += netlist.devices(setting.netlist, (name, nets.split(), cell), "npn13g2")
+        if cell in ("predriver", "outstage"):
+            hbts += netlist.devices(setting.netlist, (name, nets.split(), cell), "npn13g2")
     if not hbts:
         raise RuntimeError("no npn13G2 found in the driver's netlist")
     probes = sorted({node for _, (collector, _, emitter, *_) in hbts for node in (collector, emitter) if node != "0"})
     tails = sorted({emitter for name, (_, _, emitter, *_) in hbts if name.startswith("xoutstage.xqs")})
 
     chosen = points(modcode)
-    states = [bench.driver_state(setting, *point) for point in chosen]
+    states = [bench.driver_state(setting, mod, code_p, code_n, half, state) for mod, half, state, code_p, code_n in chosen]
     volts = bench.staircase(setting, "headroom", states, probes, segment=2e-9)
     column = {node: index for index, node in enumerate(probes)}
 

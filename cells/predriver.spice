@@ -48,9 +48,9 @@ Xmdata datatail holdb tailsink vss sg13_lv_nmos w=40u l=0.13u  ; 100 uA/um at Vg
 Xmhold holdtail holdon tailsink vss sg13_lv_nmos w=40u l=0.13u  ; 100 uA/um at Vgs 0.75 V, also the tail cascode (gmid lv_nmos table)
 
 * keep-alive sinks
-* The idle pair keeps about 5 uA through rhigh from the moment vlogic is up, because the
-* HBT model stalls the transient when its self-heating sees zero current. 5 uA into
-* 62.5 ohm is 0.3 mV of offset.
+* The idle pair keeps about 2 uA through rhigh from the moment vlogic is up, because the
+* HBT model stalls the transient when its self-heating sees zero current. 2 uA into
+* 62.5 ohm is 0.1 mV of offset.
 Xralivedata datatail alivedata vss rhigh w=0.5u l=110u  ; about 290 kohm
 Xralivehold holdtail alivehold vss rhigh w=0.5u l=110u  ; about 290 kohm
 Xmalivedata alivedata pdb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; open in power-down
@@ -69,15 +69,19 @@ Xqin2 vdd sn basen vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
 Xqin3 vdd sn basen vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
 Xqin4 vdd sn basen vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
 Xqin5 vdd sn basen vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
-Xmicp basep vlogic sinkip vss sg13_hv_nmos w=200u l=0.45u  ; 5 uA/um, keeps the LV sink below 0.4 V (gmid hv_nmos table)
-Xmicn basen vlogic sinkin vss sg13_hv_nmos w=200u l=0.45u  ; 5 uA/um, keeps the LV sink below 0.4 V (gmid hv_nmos table)
-Xmisp sinkip nref vss vss sg13_lv_nmos w=100u l=0.5u ng=10  ; 1 mA
-Xmisn sinkin nref vss vss sg13_lv_nmos w=100u l=0.5u ng=10  ; 1 mA
+
+* follower loads
+* The follower loads are resistors because a MOS sink of 1 mA at this level would put
+* about 0.2 pF of drain on the pair bases and slew-limit the falling edges.
+Xrisp basep sinkip vss rppd w=1u l=5.2u  ; 1.4 kohm, 1 mA at 1.45 V
+Xrisn basen sinkin vss rppd w=1u l=5.2u  ; 1.4 kohm, 1 mA at 1.45 V
+Xmisp sinkip pdb vss vss sg13_lv_nmos w=40u l=0.13u  ; opens the load in power-down, about 50 mV drop
+Xmisn sinkin pdb vss vss sg13_lv_nmos w=40u l=0.13u  ; opens the load in power-down, about 50 mV drop
 
 * hold pair base, one Vbe below vdd like the followed inputs
 Xqhb vdd vdd holdbase vss npn13G2 Nx=1  ; 0.2 mA, Vce = Vbe
 Xmhbc holdbase vlogic sinkhb vss sg13_hv_nmos w=40u l=0.45u  ; 5 uA/um, keeps the LV sink below 0.4 V (gmid hv_nmos table)
-Xmhbs sinkhb nref vss vss sg13_lv_nmos w=20u l=0.5u ng=2  ; 0.2 mA
+Xmhbs sinkhb nref vss vss sg13_lv_nmos w=20u l=0.5u ng=2  ; 0.2 mA, enough for the hold pair base current
 
 * data pair, five instances a side
 * Each instance has its own 250 ohm, 50 ohm a side, so 4 mA switches fully at 0.4 V
@@ -133,9 +137,13 @@ Xrln rail cn vss rppd w=8u l=1.65u  ; 62.5 ohm, 0.25 V differential drive at 4 m
 * The rail sits two Vbe and 0.45 V above ground, so the drive common mode is one Vbe
 * above the switch emitters whatever vdd does.
 Xqdrop rail rail raildrop vss npn13G2 Nx=2  ; takes one Vbe, so the shunt Vce stays under 1.6 V
-Xqrail raildrop railbase vss vss npn13G2 Nx=2  ; about 2.5 mA of shunt current, 1.2 mA per emitter like the switches (npn13g2 table)
-Xrupper rail railbase vss rppd w=1u l=22.6u  ; 5.9 kohm, sets the multiple
-Xrlower railbase vss vss rppd w=1u l=13.6u  ; 3.6 kohm, 0.25 mA divider
+Xqrail raildrop railbase shuntfoot vss npn13G2 Nx=2  ; about 2.5 mA of shunt current, 1.2 mA per emitter like the switches (npn13g2 table)
+Xrupper rail railbase vss rppd w=1u l=21.6u  ; 5.6 kohm, sets the multiple with the foot switch's 20 mV
+Xrlower railbase shuntfoot vss rppd w=1u l=13.6u  ; 3.6 kohm, 0.25 mA divider
+
+* The shunt opens in power-down. Otherwise the followed inputs, which sit near vdd, forward-bias
+* the pairs' collector junctions into the rail and the shunt carries them to ground.
+Xmshunt shuntfoot pdbh vss vss sg13_hv_nmos w=200u l=0.45u ng=10  ; about 8 ohm at vdd-level gate, 20 mV at 2.7 mA
 Xcrail rail vdd cap_cmim w=30u l=30u  ; keeps the rail quiet, tied to vdd so the rail rises with vdd at power-up
 
 * rail feed, a PMOS mirror from vdd

@@ -99,16 +99,17 @@ def driver_state(setting, mod, code_p, code_n, half=0, state="hold"):
     return levels | {"sp": -low_p, "sn": -low_n}
 
 
-def staircase(setting, name, states, probes, segment=3e-9, edge=100e-12):
+def staircase(setting, name, states, probes, segment=3e-9, edge=100e-12, warmup=30e-9):
     """Settled node voltages of the driver in each state, from one transient.
 
     The driver's operating point does not converge in ngspice, so each state is held for
-    one segment of a transient that starts from ramped rails, and sampled at its end.
+    one segment of a transient that starts from ramped rails, and sampled just before its end.
+    The first state is held through a warm-up while the blocks bias up from cold.
     Returns one row a state and one column a probe.
     """
-    states = [states[0], *states]
-    changes = [segment * index + 0.1 * segment for index in range(len(states))]
-    stop = segment * len(states)
+    changes = [warmup + segment * index for index in range(len(states))]
+    ends = [warmup + segment * (index + 1) - 0.1 * segment for index in range(len(states))]
+    stop = ends[-1] + 0.1 * segment
     lines = supplies(ramp=True) + ["vcalclk calclk 0 dc 0", "vpd pd 0 dc 0"]
     for source in [*CONTROLS, "sp", "sn"]:
         points = [f"0 {states[0][source]:.4f}"]
@@ -121,13 +122,13 @@ def staircase(setting, name, states, probes, segment=3e-9, edge=100e-12):
     lines += static_reference(660, "p") + static_reference(660, "n")
     lines += [f"{instance} {nets} {cell}" for instance, nets, cell in DRIVER]
     vectors = " ".join(f"v({probe})" for probe in probes)
-    lines += [f".tran {segment:.4e} {stop:.5e} 0 50p uic", f".save {vectors}",
+    lines += [f".tran {0.1 * segment:.4e} {stop:.5e} 0 50p uic", f".save {vectors}",
               ".control", "run", "linearize", f"wrdata samples.txt {vectors}", ".endc"]
     setting.run(name, setting.deck(f"* sugrix {name}", *lines))
     data = np.loadtxt(setting.folder / name / "samples.txt", ndmin=2)
     times = data[:, 0]
-    rows = [int(np.argmin(np.abs(times - segment * (index + 1)))) for index in range(1, len(states))]
-    if any(abs(times[row] - segment * (index + 1)) > segment * 1e-3 for index, row in enumerate(rows, 1)):
+    rows = [int(np.argmin(np.abs(times - end))) for end in ends]
+    if any(abs(times[row] - end) > segment * 1e-3 for row, end in zip(rows, ends)):
         raise RuntimeError("the staircase samples do not fall at the segment ends")
     return data[rows][:, 1::2]
 
@@ -178,12 +179,8 @@ def calibrated_codes(setting, modcode, target_mv, bias_mod=8, bias_high=31):
     The search keeps a bit while the arm is still above vcc - target, so each arm ends on
     the highest such code, to which half then adds half a step.
     """
-    codes = []
-    for column in range(2):
-        step = (setting.held[bias_mod, column] - setting.held[16, column]) / bias_high
-        room = setting.held[modcode, column] - (setting.vcc - target_mv / 1000)
-        codes.append(int(min(bias_high, max(0, np.floor(room / step)))))
-    return codes
+    steps = [(setting.held[bias_mod, column] - setting.held[16, column]) / bias_high for column in range(2)]
+    return [trim.searched_code(setting.held[modcode, column], steps[column], setting.vcc, target_mv, bias_high) for column in range(2)]
 
 
 def read_columns(path):

@@ -29,3 +29,9 @@ def choose(vcc, arms, bias_code, target=TARGET_SWING):
     swings = sum(rbt * modulation_currents(vcc, levels, rbt, bias_code) for rbt, levels in arms)
     swings = swings * 2 / len(arms)
     return int(np.argmin(np.abs(swings - target))), swings
+
+
+def searched_code(level_at_zero, step, vcc, target_mv, top=31):
+    """Code the search settles on: the highest whose level is still above vcc - target."""
+    room = level_at_zero - (vcc - target_mv / 1000)
+    return int(min(top, max(0, np.floor(room / step))))

@@ -38,3 +38,9 @@ def test_unequal_arms_add_their_swings():
     chosen, swings = trim.choose(3.3, [arm(3.3, 45.0), arm(3.3, 55.0)], 0)
     assert swings[8] == pytest.approx((45 + 55) * dac(8))
     assert chosen == int(np.argmin([abs((45 + 55) * dac(step) - 1.6) for step in range(16)]))
+
+
+@pytest.mark.parametrize("target, code", [(420, 0), (448, 1), (447.9, 0), (660, 8), (900, 17), (2000, 31)])
+def test_searched_code_stays_above_the_target(target, code):
+    # held level 3.3 - 0.42 V at code 0, 28 mV a step
+    assert trim.searched_code(3.3 - 0.42, 0.028, 3.3, target) == code

@@ -78,7 +78,7 @@ Reamn wiren eamn 10
 Deamn eamn vcc deam
 .model deam d(is=1e-18 cjo=80f vj=0.8 m=0.5)
 
-.save v(outp) v(outn) v(eamp) v(eamn) v(symbol) v(vcc) i(vdd) i(vcc) i(vlogic)
+.save v(outp) v(outn) v(eamp) v(eamn) v(symbol) v(vdd) v(vcc) i(vdd) i(vcc) i(vlogic)
 + v(xoutstage.tail) v(drvp) v(drvn)
 
 .control
