@@ -98,7 +98,8 @@ def main():
     bench.figure("eye_upper_pct", result.upper_pct)
     bench.figure("eye_lower_pct", result.lower_pct)
     bench.figure("swing_vpp", result.swing)
-    bench.figure("crossing_error_pct", result.crossing_pct)
+    if np.isfinite(result.crossing_pct):
+        bench.figure("crossing_error_pct", result.crossing_pct)
     bench.figure("power_mw", power * 1e3)
     bench.figure("latency_ps", result.delay * 1e12)
     if args.plot:

@@ -90,8 +90,8 @@ def main():
         raise RuntimeError("en or done never rose")
     quiet = data_start - 1e-9
     settled = max(settled_since(times, arm, enabled, quiet) for arm in (outp, outn))
-    # The window is half the specification's 300 ns, to bound CPU time, so a slower
-    # calibration fails here rather than being measured.
+    # The window closes 150 ns after en, half of the 300 ns allowed, to bound CPU time.
+    # A slower calibration therefore fails here rather than being measured.
     if finished > quiet or settled > quiet - 2e-9:
         raise RuntimeError(f"calibration did not finish within {WINDOW * 1e9:.0f} ns of en")
 

@@ -64,9 +64,16 @@ def openings(samples, expected):
     if any(len(group) == 0 for group in groups):
         raise ValueError("a level never occurs in the expected symbols")
     low, middle, high = (group.mean() for group in groups)
-    upper = (groups[2].min() - groups[1].max()) / (high - middle) * 100
-    lower = (groups[1].min() - groups[0].max()) / (middle - low) * 100
+    upper = _opening(groups[2].min() - groups[1].max(), high - middle)
+    lower = _opening(groups[1].min() - groups[0].max(), middle - low)
     return upper, lower, (low, middle, high)
+
+
+def _opening(gap, spacing):
+    """Gap over spacing in percent. Levels whose means lie in the wrong order count as worse than shut."""
+    if spacing <= 0:
+        return -100 - abs(gap / spacing) * 100 if spacing else -math.inf
+    return gap / spacing * 100
 
 
 def best_phase(upper, lower):
@@ -139,6 +146,11 @@ def measure(times, volts, bits, period, first, start, count, longest_delay, step
     ordered = sign * expected
     previous = sign * symbols(bits)[first - 1:first + count - 1]
     instants = moments + delay - period
-    upper_cross = _crossing(times, volts, instants, period, previous, ordered, (middle + high) / 2, high - middle)
-    lower_cross = _crossing(times, volts, instants, period, previous + 1, ordered + 1, (low + middle) / 2, middle - low)
-    return Eye(errors, count, upper, lower, high - low, max(upper_cross, lower_cross), delay, (low, middle, high))
+    # A closed eye can leave the mean edges uncrossed, and then the crossing is undefined.
+    try:
+        upper_cross = _crossing(times, volts, instants, period, previous, ordered, (middle + high) / 2, high - middle)
+        lower_cross = _crossing(times, volts, instants, period, previous + 1, ordered + 1, (low + middle) / 2, middle - low)
+        crossing = max(upper_cross, lower_cross)
+    except ValueError:
+        crossing = math.nan
+    return Eye(errors, count, upper, lower, high - low, crossing, delay, (low, middle, high))

@@ -86,3 +86,25 @@ def test_phase_that_opens_the_worse_eye(upper, lower, best):
 def test_three_levels_finds_unequal_clusters():
     samples = np.concatenate((np.full(5, -0.7), np.full(20, 0.05), np.full(9, 0.9)))
     assert three_levels(samples) == pytest.approx([-0.7, 0.05, 0.9])
+
+
+def test_precoder_toggling_on_ones_is_counted_as_errors():
+    # the output of a precoder that toggles on a 1 bit: clean levels in the wrong places
+    from sugrix.duobinary import encode
+    bits = stream()
+    period, start = TABLE["period"], TABLE["start"]
+    levels = 0.8 * encode(np.cumsum(bits) % 2)
+    centres = start + np.arange(len(bits)) * period + 0.5 * period
+    times = np.ravel(np.column_stack((centres - 0.49 * period, centres + 0.49 * period)))
+    volts = np.repeat(levels, 2)
+    found = measure(np.concatenate(([0.0], times)), np.concatenate(([volts[0]], volts)), bits, period,
+                    TABLE["lead"], start, TABLE["judged"], 8 * period)
+    assert found.errors > TABLE["judged"] // 4
+    assert min(found.upper_pct, found.lower_pct) < 0
+
+
+def test_levels_out_of_order_count_as_shut():
+    expected = np.array([1, 1, 0, 0, -1, -1])
+    upper, lower, _ = openings(np.array([0.1, 0.2, 0.5, 0.6, -0.5, -0.4]), expected)
+    assert upper < -100
+    assert lower > 0

@@ -10,6 +10,11 @@ and lifted the vdd-level enable node to 3.2 V, and a 1 um pull-down then needed 
 1 ns. The 1 um mirror clamp also took nanoseconds to discharge the tail gates. We widened
 the pull-down and the clamp to 4 um and cut the tail length from 1 to 0.5 um.
 
+**The blocks took 25 ns to bias up.** The power-down pull-up (w=0.3u l=20u) raised the
+vdd-level enable node at about 0.1 V/ns once the rails were up, so the channel's first
+transient found its coding core still off. The pull-up is now l=5u, and the enable node
+is up about 9 ns after the rails.
+
 **Clock swing too small.** A single 4 mA clock stage gave only 248 mV at 25 GHz from the
 150 mV a side left after the 100 ohm termination. A 2 mA stage now amplifies first.
 
@@ -59,6 +64,43 @@ rail. Power-down measures 1.9 uA at 100 C.
 because the Liberty cells were not loaded. The script reads the Liberty with
 `read_liberty -lib` first, and inserts a buffer where two ports would share a net, since a
 SPICE subcircuit cannot have two ports on one node.
+
+## Predriver and output stage
+
+**Gate-switched DAC cells stole charge from the reference line.** Switching a cell's gate
+pulled charge from nref, which then recovered with about 270 ohm and 10 pF, slower than a
+calibration step. The held levels came out non-monotonic in the mod code and Rbt read as
+negative. The cell gates now stay on nref, each code bit switches the cell's drain, and an
+HBT follower holds nref at about 13 ohm.
+
+**The DAC cascode-gate line collapsed whenever nref dipped.** It came from 2.9 kohm into
+about 3 pF plus a MIM capacitor, and set a 20 ns tail on power-up. It now comes from a
+stack that tracks the cascode Vgs, buffered by a 1 mA HBT follower.
+
+**A shared bias-DAC cascode let the cells' Vds move with code.** Cell Vds moved from 0.3 to
+0.8 V, which gave a 17 % gain error. Each bias bit, the half-step and the standing cell
+now has its own cascode at the same current density.
+
+**The predriver's pairs saturated.** Their bases sat at vdd and their collectors on the
+2.19 V rail (Vce 0.05 to 0.4 V), and the ramped start stopped with 'timestep too small' on
+them. Input followers now drop the data pair one Vbe, the hold pair's base sits one Vbe
+below vdd, and the rail capacitor is tied to vdd so the rail rises with it.
+
+**A MOS sink on the input followers closed the eye.** Its drain put about 0.2 pF on the pair
+bases and slew-limited the falling edges (eye 73 %). Switched resistor loads give 80 % in
+the predriver's own bench.
+
+**The predriver drew 140 uA in power-down, which showed up on the encoder's pin.** The
+followed inputs sit near vdd in power-down, so the pairs' collector junctions conducted
+into the rail and the rail's Vbe-multiplier shunt carried the current to ground. The
+channel's power-down current was 310 uA at typical and 100 C. An HV NMOS now opens the
+shunt's foot in power-down, and the channel measures 76 uA there.
+
+**The swing in data exceeds the trim's DC estimate.** At the trimmed mod code the eye's
+outer levels are 1.739 Vpp at typical where the held levels predict 1.632 Vpp (1.634
+against 1.614 Vpp at slow_hot). The mod DAC cells sit at the switch emitters, which are
+lower in hold than in data, and have no cascode, so the DAC current's dependence on that
+node is the likely cause. This is not yet checked by simulation and not yet fixed.
 
 ## Channel
 
