@@ -78,6 +78,10 @@ Xefp rail latp followp vss npn13G2 Nx=1                                     ; 10
 Xefm rail latm followm vss npn13G2 Nx=1                                     ; 10 uA
 Xsinkp followp bias vss vss sg13_hv_nmos w=2u l=1u                          ; 10 uA, 1:10 of the diode
 Xsinkm followm bias vss vss sg13_hv_nmos w=2u l=1u                          ; 10 uA
+* The followers keep about 5 uA through rhigh, because the HBT model stalls the transient
+* when its self-heating sees zero current. The rail is switched off in pd, so they draw nothing then.
+Xkeepp followp vss vss rhigh w=0.5u l=77u                                   ; about 200 kohm, a few uA
+Xkeepm followm vss vss rhigh w=0.5u l=77u                                   ; about 200 kohm, a few uA
 
 * CML to CMOS
 Xcnp drainp followp convtail vss sg13_hv_nmos w=4u l=1u                     ; 20 uA pair, switches fully with 0.4 V input

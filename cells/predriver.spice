@@ -107,17 +107,19 @@ Xrdn3 emitn3 datatail vss rppd w=2u l=1.65u  ; 250 ohm degeneration
 Xrdn4 emitn4 datatail vss rppd w=2u l=1.65u  ; 250 ohm degeneration
 Xrdn5 emitn5 datatail vss rppd w=2u l=1.65u  ; 250 ohm degeneration
 
-* hold pair, splits the tail equally into both loads
-Xqhp1 cp holdbase holdp1 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhp2 cp holdbase holdp2 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhp3 cp holdbase holdp3 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhp4 cp holdbase holdp4 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhp5 cp holdbase holdp5 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhn1 cn holdbase holdn1 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhn2 cn holdbase holdn2 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhn3 cn holdbase holdn3 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhn4 cn holdbase holdn4 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhn5 cn holdbase holdn5 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+* hold pair, takes the tail straight from the rail
+* Both loads then carry nothing, so the drive sits at its high level on both sides and the
+* switch emitters, and with them the mod DAC's Vds, stay where they are in data.
+Xqhp1 rail holdbase holdp1 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhp2 rail holdbase holdp2 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhp3 rail holdbase holdp3 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhp4 rail holdbase holdp4 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhp5 rail holdbase holdp5 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhn1 rail holdbase holdn1 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhn2 rail holdbase holdn2 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhn3 rail holdbase holdn3 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhn4 rail holdbase holdn4 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhn5 rail holdbase holdn5 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
 Xrhp1 holdp1 holdtail vss rppd w=2u l=1.65u  ; 250 ohm, split set by resistor matching
 Xrhp2 holdp2 holdtail vss rppd w=2u l=1.65u  ; 250 ohm, split set by resistor matching
 Xrhp3 holdp3 holdtail vss rppd w=2u l=1.65u  ; 250 ohm, split set by resistor matching

@@ -65,6 +65,14 @@ because the Liberty cells were not loaded. The script reads the Liberty with
 `read_liberty -lib` first, and inserts a buffer where two ports would share a net, since a
 SPICE subcircuit cannot have two ports on one node.
 
+**The comparator's follower stops the wake-up transient at slow corners.** With a 900 mV
+target at slow_hot and slow_cold (and with 420/900 mV on the two arms at slow_hot), the
+transient stops with 'timestep too small' in the 10 uA emitter follower of the latch
+(`xefm`) about 10 ns after en, as the comparator powers up. The kit's HBT model stalls when
+its self-heating sees zero current, and a 10 uA follower can be cut off by a falling latch
+output. Not fixed yet. A keep-alive current through rhigh from each follower's emitter, as
+the predriver's idle pairs have, is the first thing to try.
+
 ## Predriver and output stage
 
 **Gate-switched DAC cells stole charge from the reference line.** Switching a cell's gate
@@ -101,6 +109,12 @@ outer levels are 1.739 Vpp at typical where the held levels predict 1.632 Vpp (1
 against 1.614 Vpp at slow_hot). The mod DAC cells sit at the switch emitters, which are
 lower in hold than in data, and have no cascode, so the DAC current's dependence on that
 node is the likely cause. This is not yet checked by simulation and not yet fixed.
+
+**The calibrated level misses in data.** After calibration the mean arm level in data is
+up to 39.6 mV from its target at typical (420 mV), and up to 116 mV under mismatch, against
+35 mV. Part of it is the same hold-against-data difference in Imod that raises the swing,
+which moves the mean level by Rbt x dImod / 2 (about 26 mV at typical for a 6 % change).
+The mismatch samples are not yet traced to a device. Not fixed yet.
 
 ## Channel
 
