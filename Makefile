@@ -19,9 +19,9 @@ sizing:
 	$(PYTHON) sizing/npn13g2.py --corner $(CORNER)
 	$(PYTHON) sizing/mos_gmid.py --corner $(CORNER)
 
-sim: logic
+sim:
 	mkdir -p build
-	SUGRIX_PLOT=$(CURDIR)/build/eye_$(CORNER).png signoff sim signoff/sugrix.toml channel --corner $(CORNER)
+	$(PYTHON) benches/channel.py --corner $(CORNER) --plot build/eye_$(CORNER).png
 	@echo "eye plot: build/eye_$(CORNER).png"
 
 blocks:

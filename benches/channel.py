@@ -1,7 +1,6 @@
 """Channel bench: PRBS7 through the whole channel at one corner, eye and errors at the EAM."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -75,7 +74,7 @@ def plot(path, times, volts, period, start, result):
 def main():
     parser = argparse.ArgumentParser(description="channel bench")
     parser.add_argument("--corner", default="typical")
-    parser.add_argument("--plot", default=os.environ.get("SUGRIX_PLOT"))
+    parser.add_argument("--plot")
     args = parser.parse_args()
     setting = bench.Setting(args.corner)
     gbps = setting.parameter("gbps", 25)

@@ -19,37 +19,40 @@ outp/outn ── rppd divider ── comparator (x2) ── bias_cal ── bias
 ## Results
 
 All figures below come from one `signoff run signoff/sugrix.toml`, made by `.ci/run` in a
-fresh clone of commit 18f98c9, and every one is from the schematic (block netlists with
+fresh clone of commit 4515b14, and every one is from the schematic (block netlists with
 estimated wire loads, no layout). The worst value over the corners is given, with where it
-falls. Rows under "open" stand in `signoff/pending` with their reasons.
+falls. Rows marked open stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst (schematic) | Where | Status |
 |---|---|---|---|---|
 | PRBS7 errors at 25 Gb/s, typical | 0 | 0 of 127 | typical | met |
 | PRBS7 errors at 25 Gb/s, every corner | 0 | 0 of 127 | all four corners | met |
-| Upper sub-eye opening | at least 50 % | 75.7 % | slow_hot | met |
-| Lower sub-eye opening | at least 50 % | 76.2 % | slow_hot | met |
-| Sub-eye openings under mismatch (4 samples) | at least 50 % | 88.4 % | typical, sample 2 | met |
-| Differential swing at the EAM | 1.472 to 1.728 V | 1.739 V | typical (1.634 at slow_hot) | open |
-| Power at 25 Gb/s, mid bias code | at most 650 mW | 272 mW | typical | met |
+| Upper sub-eye opening | at least 50 % | 76.9 % | slow_hot | met |
+| Lower sub-eye opening | at least 50 % | 77.8 % | slow_hot | met |
+| Sub-eye openings under mismatch (4 samples) | at least 50 % | 88.7 % | typical, sample 2 | met |
+| Differential swing at the EAM | 1.472 to 1.728 V | 1.545 to 1.675 V | slow_hot, fast_cold | met |
+| Power at 25 Gb/s, mid bias code | at most 650 mW | 268 mW | typical | met |
 | Power-down current at 100 C | at most 200 uA | 162 uA | fast_cold (42 uA at slow_hot) | met |
-| Calibrated level error | at most 35 mV | 39.6 mV; no value at slow_hot and slow_cold for 900 mV | typical, 420 mV | open |
-| Calibrated level error under mismatch (6 samples) | at most 35 mV | 116 mV | typical, 420 mV, sample 1 | open |
-| Enable to calibrated output | at most 300 ns | 112.4 ns where measured | slow_cold, 660 mV | open |
+| Calibrated level error | at most 35 mV | 31.5 mV in 9 of 12 runs; 3 runs give no value | slow_cold, 420 mV | open |
+| Calibrated level error under mismatch (12 samples) | at most 35 mV | 75.1 mV | typical, 420 mV, sample 1 | open |
+| Enable to calibrated output | at most 300 ns | 112.6 ns in 9 of 12 runs | slow_hot, 900 mV | open |
 | Comparator offset (stretch, reported) | none | 2.83 mV sigma | typical, 8 samples | reported |
-| Least HBT Vce | at least 0.5 V | 0.355 V | slow_hot | open |
+| Least HBT Vce | at least 0.5 V | 0.386 V | slow_hot | open |
 | Greatest HBT Vce | at most 1.6 V | 1.693 V | slow_cold | open |
 | PRBS7 errors at 28 Gb/s (stretch) | 0 | 0 | typical | met |
-| Crossing level off ideal (stretch) | at most 5 % | 27.4 % | fast_cold | missed |
-| Errors, eyes and swing at the calibrated codes for 420 and 900 mV | as above | 0 errors, 73.0 %, 1.600 to 1.635 V | slow_hot | met |
-| Level error with 420 mV on arm p and 900 mV on arm n | at most 35 mV | no value | slow_hot | open |
+| Crossing level off ideal (stretch) | at most 5 % | 28.2 % | typical | missed |
+| Errors, eyes and swing at the calibrated codes for 420 and 900 mV | as above | 0 errors, 74.2 %, 1.514 to 1.547 V | slow_hot | met |
+| Level error with 420 mV on arm p and 900 mV on arm n | at most 35 mV | 13.1 mV | slow_hot | met |
 | Model agreement, logic bench, reset test, flow slack and routing | | not built yet | | open |
 
-The channel bench also prints the trimmed mod code (7 at typical, 2 at slow_hot, 10 at
-slow_cold and 9 at fast_cold), the bias codes used, Rbt as the trim reads it and the
-latency. The eye at typical is in `doc/eye_typical.png`, drawn by
-`python3 benches/channel.py --corner typical --plot FILE` with the cells of the same
-commit (schematic). It is folded over two bits, and the sampling instant sits at 20 ps and
+The three wake-up runs without a value (typical 660 mV, fast_cold 420 mV, slow_cold
+900 mV) stop with 'timestep too small' in a low-current HBT of the comparator as it powers
+up (see `doc/failures.md`). The channel bench also prints the trimmed mod code (5 at
+typical, 1 at slow_hot, 8 at slow_cold and fast_cold), the bias codes used, Rbt as the
+trim reads it and the latency. The eye at typical is in `doc/eye_typical.png`, drawn by
+`python3 benches/channel.py --corner typical --plot FILE` with the cells of commit 18f98c9,
+before the hold pair was moved onto the rail (schematic, swing 1.739 Vpp there against
+1.589 Vpp now). It is folded over two bits, and the sampling instant sits at 20 ps and
 60 ps.
 
 ![Eye at the EAM, typical, schematic](doc/eye_typical.png)
@@ -57,24 +60,24 @@ commit (schematic). It is folded over two bits, and the sampling instant sits at
 ### CPU time of each bench
 
 Wall time of one run on one core, read from the run folders of the same signoff run, with
-eight runs side by side on an 8-core machine. The whole run took 46 minutes there (316
-core-minutes).
+eight runs side by side on an 8-core machine. The whole `.ci/run` took about 55 minutes
+there.
 
 | Bench | Corner | Time |
 |---|---|---|
-| channel | typical | 8.1 min |
-| channel | slow_hot | 5.9 min |
-| wakeup | typical, 660 mV | 8.0 min |
-| wakeup | slow_hot, 420 mV | 6.6 min |
-| headroom | typical | 6.6 min |
-| powerdown | typical, 100 C | 2.1 min |
-| comparator | typical, one sample | 1.3 min |
+| channel | typical | 7.4 min |
+| channel | slow_hot | 5.2 min |
+| wakeup | typical, 420 mV | 10.6 min |
+| wakeup | slow_hot, 420 mV | 8.5 min |
+| headroom | typical | 8.5 min |
+| powerdown | typical, 100 C | 1.8 min |
+| comparator | typical, one sample | 1.4 min |
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make sim` | Runs the channel bench at the typical corner through `signoff sim` and writes the eye plot to `build/eye_typical.png`. |
+| `make sim` | Runs the channel bench at the typical corner (`CORNER=slow_hot` for another) and writes the eye plot to `build/eye_typical.png`. It takes about 8 minutes on one core. |
 | `make test` | Runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. |
 
 `make` alone synthesises `bias_cal` with Yosys and writes its SPICE netlist to

@@ -65,13 +65,16 @@ because the Liberty cells were not loaded. The script reads the Liberty with
 `read_liberty -lib` first, and inserts a buffer where two ports would share a net, since a
 SPICE subcircuit cannot have two ports on one node.
 
-**The comparator's follower stops the wake-up transient at slow corners.** With a 900 mV
-target at slow_hot and slow_cold (and with 420/900 mV on the two arms at slow_hot), the
-transient stops with 'timestep too small' in the 10 uA emitter follower of the latch
-(`xefm`) about 10 ns after en, as the comparator powers up. The kit's HBT model stalls when
-its self-heating sees zero current, and a 10 uA follower can be cut off by a falling latch
-output. Not fixed yet. A keep-alive current through rhigh from each follower's emitter, as
-the predriver's idle pairs have, is the first thing to try.
+**The wake-up transient stops in the comparator as it powers up.** In some wake-up runs the
+transient stops with 'timestep too small' in the comparator about 1 to 10 ns after en,
+first in the 10 uA emitter follower of the latch (`xefm`), at slow_hot and slow_cold with
+a 900 mV target. The kit's HBT model stalls when its self-heating sees zero current, and
+a falling latch output can cut a 10 uA follower off. A keep-alive of a few uA through rhigh
+on each follower let the slow_hot 900 mV run finish (cal_error 9.7 mV), but the stop then
+appeared in other runs: the same follower at typical 660 mV and fast_cold 420 mV, and one
+of the input pair's ten 5 uA devices (`xqs1`) at slow_cold 900 mV. Not fixed yet. The
+comparator's low-current devices need a start-up that never leaves an HBT at zero
+current, or a larger standing current.
 
 ## Predriver and output stage
 
@@ -104,17 +107,23 @@ into the rail and the rail's Vbe-multiplier shunt carried the current to ground.
 channel's power-down current was 310 uA at typical and 100 C. An HV NMOS now opens the
 shunt's foot in power-down, and the channel measures 76 uA there.
 
-**The swing in data exceeds the trim's DC estimate.** At the trimmed mod code the eye's
-outer levels are 1.739 Vpp at typical where the held levels predict 1.632 Vpp (1.634
-against 1.614 Vpp at slow_hot). The mod DAC cells sit at the switch emitters, which are
-lower in hold than in data, and have no cascode, so the DAC current's dependence on that
-node is the likely cause. This is not yet checked by simulation and not yet fixed.
+**The swing in data exceeded the trim's DC estimate.** At the trimmed mod code the eye's
+outer levels were 1.739 Vpp at typical where the held levels predicted 1.632 Vpp, so the
+swing row failed at typical and fast_cold, and the calibrated level in data missed its
+target by up to 39.6 mV. The hold pair split the predriver's tail into both loads, which
+left both drive lines at the middle of their swing, about 0.1 V below the high side in
+data. The switch emitters, and with them the Vds of the uncascoded mod DAC cells, sat
+lower in hold than in data, so Imod was about 6 % smaller in hold. The hold pair now takes
+the tail straight from the rail, so both drive lines sit at their high level as the on
+side does in data. At typical the trim now predicts 1.582 Vpp and the eye measures
+1.589 Vpp, and the calibrated level at 420 mV is 26.9 mV off (channel and wake-up benches
+run by hand at typical).
 
-**The calibrated level misses in data.** After calibration the mean arm level in data is
-up to 39.6 mV from its target at typical (420 mV), and up to 116 mV under mismatch, against
-35 mV. Part of it is the same hold-against-data difference in Imod that raises the swing,
-which moves the mean level by Rbt x dImod / 2 (about 26 mV at typical for a 6 % change).
-The mismatch samples are not yet traced to a device. Not fixed yet.
+**The calibrated level misses under mismatch.** With six mismatch samples at each of
+420 and 900 mV (typical), four samples end more than 35 mV from their target, the worst at
+75.1 mV. The comparator alone shows 2.8 mV of offset sigma, so the larger part comes from
+a mismatch that moves the mean level in data away from the held level the loop nulls. It
+is not yet traced to a device and not fixed.
 
 ## Channel
 
