@@ -50,9 +50,9 @@ The three wake-up runs without a value (typical 660 mV, fast_cold 420 mV, slow_c
 up (see `doc/failures.md`). The channel bench also prints the trimmed mod code (5 at
 typical, 1 at slow_hot, 8 at slow_cold and fast_cold), the bias codes used, Rbt as the
 trim reads it and the latency. The eye at typical is in `doc/eye_typical.png`, drawn by
-`python3 benches/channel.py --corner typical --plot FILE` with the cells of commit 18f98c9,
-before the hold pair was moved onto the rail (schematic, swing 1.739 Vpp there against
-1.589 Vpp now). It is folded over two bits, and the sampling instant sits at 20 ps and
+`python3 benches/channel.py --corner typical --plot FILE` with the cells of commit 4515b14
+(schematic; that run gave the same figures as the signoff run: 0 errors, 90.7 % and
+91.8 %, 1.589 Vpp). It is folded over two bits, and the sampling instant sits at 20 ps and
 60 ps.
 
 ![Eye at the EAM, typical, schematic](doc/eye_typical.png)
@@ -116,13 +116,26 @@ M 0.5, with 10 ohm in series). Each block's 100 uA `iref` comes from a copy of a
 mirror on vdd. The mirror's own master branch stands for the reference generator
 outside the IP and has a rail of its own, so the supply currents count the seven
 copies that the channel draws and not the reference. `ref` reaches each comparator
-through 50 ohm at vcc less the target.
+through 50 ohm at vcc less the target. Where the calibration logic is not in the bench
+(channel, headroom and the trim), the static 1.2 V controls (pd, hold, half and the mod
+and bias codes) come from ideal voltage sources, standing for register outputs. The
+wake-up and power-down benches run the synthesised logic on transistors instead.
 
 The channel's operating point does not converge in ngspice (the kit's VBIC self-heating
 returns NaN at the first Newton step), so no bench asks for one. Each transient starts
 from rails ramped up from zero over 2 ns, and DC work is a staircase transient that holds
 each state for one segment and samples its end. The channel bench waits 22 ns for the
 blocks to bias up before the clock starts.
+
+The headroom bench does not yet cover every HBT. It sweeps the predriver and output
+stage only, fed by a stand-in for the encoder's adder (its three levels below vdd through
+100 ohm a side), with all 32 bias codes of both arms at the trimmed mod code but only the
+code ends (0, 31 and the pairs 0/31 and 31/0) at the two neighbouring mod codes. The HBTs
+of the input buffer, precoder, encoder and comparators are not in the sweep; the coding
+core's own block bench saw Vce from 0.404 to 1.248 V at slow_cold. The signoff run named
+above gives the switch emitters 0.21 to 0.33 V at slow_cold, 0.30 to 0.44 V at slow_hot,
+0.32 to 0.45 V at typical and 0.36 to 0.50 V at fast_cold, so they leave the 0.27 to
+0.40 V window that the plan's headroom budget assumes at every corner.
 
 The mod code is chosen by one DC rule at each bench's own corner and mismatch sample
 (`sugrix.trim`): with `hold` high, Rbt is read from the held level at bias codes 0 and 31,
