@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: all logic sizing sim blocks test clean
+.PHONY: all logic packages sizing sim blocks test clean
 
 all: logic
 
@@ -15,11 +15,14 @@ build/bias_cal.spice: rtl/bias_cal.sv rtl/synth.tcl rtl/spice_netlist.py
 	TMPDIR=/tmp yosys -q -c rtl/synth.tcl -l build/bias_cal.yosys.log
 	$(PYTHON) rtl/spice_netlist.py build/bias_cal.json $@
 
+packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+
 sizing:
 	$(PYTHON) sizing/npn13g2.py --corner $(CORNER)
 	$(PYTHON) sizing/mos_gmid.py --corner $(CORNER)
 
-sim:
+sim: logic packages
 	mkdir -p build
 	$(PYTHON) benches/channel.py --corner $(CORNER) --plot build/eye_$(CORNER).png
 	@echo "eye plot: build/eye_$(CORNER).png"
@@ -28,7 +31,7 @@ blocks:
 	$(PYTHON) benches/blocks/coding_stimulus.py
 	for deck in benches/blocks/*.sp; do $(PYTHON) -m sugrix.spice $$deck --corner $(CORNER) > /dev/null || exit 1; echo "$$deck passed at $(CORNER)"; done
 
-test: logic
+test: logic packages
 	$(PYTHON) -m pytest -q
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"

@@ -14,58 +14,59 @@ LEAD = 20
 JUDGED = 127
 TAIL = 10
 BIAS_CODE = 16
+# the blocks take about 20 ns to bias up from cold rails
+START = 22e-9
 
 
 def stream():
     return np.concatenate((prbs7(LEAD, 0x35), prbs7(JUDGED + TAIL)))
 
 
-def transient(setting, modcode, gbps, codes=(BIAS_CODE, BIAS_CODE), half=0):
+def deck(setting, gbps):
     period = 1e-9 / gbps
-    # rails ramp in 2 ns and the blocks take about 20 ns to bias up from cold
-    start = 22e-9
-    bits = stream()
-    stop = start + len(bits) * period
-
     # data changes on the clock's falling edge, so the input latch holds it mid-bit
-    times, levels = bench.edges(start - period / 2, period, bits)
-    lines = bench.supplies(ramp=True)
+    times, levels = bench.edges(START - period / 2, period, stream())
+    lines = bench.supplies()
     lines += bench.differential_source("data", "dinp", "dinn", times, levels)
-    high, low = -0.15, -0.45
-    lines += [f"vclockp clockp_open vdd pulse({low} {high} {start:.4e} 15p 15p {period / 2 - 15e-12:.4e} {period:.4e})",
-              "rclockp clockp_open clkinp 50",
-              f"vclockn clockn_open vdd pulse({high} {low} {start:.4e} 15p 15p {period / 2 - 15e-12:.4e} {period:.4e})",
-              "rclockn clockn_open clkinn 50"]
-    lines += ["vhold hold 0 dc 0", f"vhalf half 0 dc {{vlogic*{half}}}", "vpd pd 0 dc 0", "vcalclk calclk 0 dc 0"]
-    lines += bench.logic_sources("mod", modcode, 4) + bench.logic_sources("bp", codes[0], 5) + bench.logic_sources("bn", codes[1], 5)
+    lines += bench.clock_source(period, START)
+    lines += bench.registers(bench.CONTROLS)
+    lines += ["vcalclk calclk 0 dc 0"]
     lines += bench.static_reference(660, "p") + bench.static_reference(660, "n")
+    lines += bench.start_state("xdut.yp")
     lines.append(bench.analog_instance())
-    window = f"from={start + LEAD * period:.4e} to={stop:.4e}"
-    lines += [f".tran 5p {stop:.4e} 0 10p uic", ".save v(eamp) v(eamn) i(vvdd) i(vvcc) i(vvlogic)",
-              f".meas tran idd avg i(vvdd) {window}", f".meas tran icc avg i(vvcc) {window}",
-              f".meas tran ilogic avg i(vvlogic) {window}",
-              ".control", "run", "wrdata eam.txt v(eamp)-v(eamn)", ".endc"]
-    log = setting.run("channel", setting.deck("* sugrix channel", *lines))
-    found = {name: value for name, value in bench.spice.values(log).items() if name in ("idd", "icc", "ilogic")}
-    if len(found) != 3:
-        raise RuntimeError("a supply-current measure failed")
-    power = -(found["idd"] * setting.vdd + found["icc"] * setting.vcc + found["ilogic"] * setting.vlogic)
-    data = bench.read_columns(setting.folder / "channel" / "eam.txt")
-    return bits, period, start, data[:, 0], data[:, 1], power
+    lines.append(".save v(outp) v(outn) v(eamp) v(eamn) i(vvdd) i(vvcc) i(vvlogic)")
+    return setting.deck("* sugrix channel", *lines)
 
 
-def plot(path, times, volts, period, start, result):
+def transient(setting, session, modcode, gbps, codes, half):
+    """PRBS7 at speed with the chosen codes. Returns the stream, its timing, the EAM waveform and the power."""
+    period = 1e-9 / gbps
+    bits = stream()
+    stop = START + len(bits) * period
+    bench.run_clock(session, period, START)
+    bench.hold_steady(session, bench.control_levels(setting, modcode, *codes, half=half, hold=0))
+    session.transient(5e-12, stop, 20e-12)
+
+    times = session.vector("time")
+    volts = session.vector("v(eamp)") - session.vector("v(eamn)")
+    window = (START + LEAD * period, stop)
+    power = -sum(bench.mean_current(session, source, *window) * rail
+                 for source, rail in (("vvdd", setting.vdd), ("vvcc", setting.vcc), ("vvlogic", setting.vlogic)))
+    return bits, period, times, volts, power
+
+
+def plot(path, times, volts, period, result, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    phase = np.mod(times - start - result.delay + period / 2, 2 * period)
-    keep = times > start + LEAD * period
+    phase = np.mod(times - START - result.delay + period / 2, 2 * period)
+    keep = times > START + LEAD * period
     axes.plot(phase[keep] * 1e12, volts[keep], ",", color="tab:blue", alpha=0.6)
     axes.set_xlabel("time in two bits (ps)")
     axes.set_ylabel("differential EAM voltage (V)")
-    axes.set_title("Sugrix eye at the EAM, schematic")
+    axes.set_title(f"Sugrix eye at the EAM, {corner}, schematic")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
@@ -79,12 +80,14 @@ def main():
     setting = bench.Setting(args.corner)
     gbps = setting.parameter("gbps", 25)
 
-    modcode, swings, rbts = bench.trim_mod_code(setting)
+    session = setting.session("channel", deck(setting, gbps))
+    modcode, swings, rbts, levels = bench.trim_mod_code(setting, session, lambda: bench.stop_clock(session))
     # bias codes at mid scale, or those a calibration to bias_target_mv would choose
     target = setting.parameter("bias_target_mv", 0)
-    codes, half = ((BIAS_CODE, BIAS_CODE), 0) if target == 0 else (bench.calibrated_codes(setting, modcode, target), 1)
-    bits, period, start, times, volts, power = transient(setting, modcode, gbps, codes, half)
-    result = eye.measure(times, volts, bits, period, LEAD, start, JUDGED, 8 * period)
+    codes, half = ((BIAS_CODE, BIAS_CODE), 0) if target == 0 else (bench.calibrated_codes(setting, modcode, target, levels), 1)
+    bits, period, times, volts, power = transient(setting, session, modcode, gbps, codes, half)
+    result = eye.measure(times, volts, bits, period, LEAD, START, JUDGED, 8 * period)
+    level = eye.middle(times, volts, bits, period, LEAD, START, JUDGED, result)
 
     bench.figure("modcode", modcode)
     bench.figure("bias_code_p", codes[0])
@@ -97,12 +100,16 @@ def main():
     bench.figure("eye_upper_pct", result.upper_pct)
     bench.figure("eye_lower_pct", result.lower_pct)
     bench.figure("swing_vpp", result.swing)
+    bench.figure("middle_offset_pct", level.offset_pct)
+    bench.figure("middle_ripple_pct", level.ripple_pct)
+    bench.figure("middle_runs", level.runs)
+    bench.figure("open_share_pct", level.open_share_pct)
     if np.isfinite(result.crossing_pct):
         bench.figure("crossing_error_pct", result.crossing_pct)
     bench.figure("power_mw", power * 1e3)
     bench.figure("latency_ps", result.delay * 1e12)
     if args.plot:
-        plot(args.plot, times, volts, period, start, result)
+        plot(args.plot, times, volts, period, result, setting.corner)
 
 
 if __name__ == "__main__":

@@ -20,7 +20,8 @@ rref ref_open ref 50
 
 vclk clk_open 0 pulse(0 {vlogic} 5n 100p 100p 4.9n {period})
 rclk clk_open clk 100
-vpd pd 0 dc 0
+vpd pd_register 0 dc 0
+xbuffer_pd pd pd_register vlogic 0 sg13g2_buf_1
 
 xdut sense ref clk cmp pd iref vlogic vdd 0 comparator
 xload load cmp vlogic 0 sg13g2_inv_1

@@ -32,10 +32,15 @@ rrefn refn_open refn 50
 vcalclk calclk_open 0 pulse(0 {vlogic} 5n 100p 100p 4.9n 10n)
 rcalclk calclk_open calclk 100
 ven en 0 dc 0
-vmod0 mod0 0 dc 0
-vmod1 mod1 0 dc 0
-vmod2 mod2 0 dc {vlogic}
-vmod3 mod3 0 dc {vlogic}
+* mod code 12 from registers through kit buffers
+vmod0 mod0_register 0 dc 0
+vmod1 mod1_register 0 dc 0
+vmod2 mod2_register 0 dc {vlogic}
+vmod3 mod3_register 0 dc {vlogic}
+xbuffer_mod0 mod0 mod0_register vlogic 0 sg13g2_buf_1
+xbuffer_mod1 mod1 mod1_register vlogic 0 sg13g2_buf_1
+xbuffer_mod2 mod2 mod2_register vlogic 0 sg13g2_buf_1
+xbuffer_mod3 mod3 mod3_register vlogic 0 sg13g2_buf_1
 
 xdut dinp dinn clkinp clkinn outp outn refp refn calclk en mod0 mod1 mod2 mod3 done
 + iref0 iref1 iref2 iref3 iref4 iref5 iref6 vdd vcc vlogic 0 sugrix

@@ -11,10 +11,16 @@ from sugrix import bench  # noqa: E402
 
 ENABLE = 4e-9
 CAL_PERIOD = 10e-9
-WINDOW = 150e-9
+FIRST_CAL_EDGE = 5e-9
+CAL_EDGE = 100e-12
+# bias_cal raises done on the twelfth calibration clock edge after en
+DONE_EDGE = 12
 DATA_PERIOD = 1e-9
-PATTERN_REPEATS = 2
+PATTERN = [0, 1, 0, 1]
+PATTERNS = 3
 SETTLED = 5e-3
+TRIM_CLOCK = 4e-9
+TRIAL_EDGES = 7
 
 
 def logic_netlist():
@@ -24,52 +30,79 @@ def logic_netlist():
     return [f'.include "{path}"']
 
 
-def transient(setting, modcode, target_p, target_n):
-    data_start = ENABLE + WINDOW
+def data_start():
+    return FIRST_CAL_EDGE + (DONE_EDGE - 1) * CAL_PERIOD + 1e-9
+
+
+def deck(setting, target_p, target_n):
+    start = data_start()
     # pattern 0 1 0 1 gives the encoder states 0, +1, 0, -1
-    pattern = [0, 1] * (2 * PATTERN_REPEATS + 3)
-    stop = data_start + len(pattern) * DATA_PERIOD
-    times, levels = bench.edges(data_start - DATA_PERIOD / 2, DATA_PERIOD, pattern)
-    high, low = -0.15, -0.45
-    half = DATA_PERIOD / 2 - 15e-12
-    lines = bench.supplies(ramp=True)
+    bits = PATTERN * (PATTERNS + 1)
+    times, levels = bench.edges(start - DATA_PERIOD / 2, DATA_PERIOD, bits)
+    lines = bench.supplies()
     lines += bench.differential_source("data", "dinp", "dinn", times, levels)
-    lines += [f"vclockp clockp_open vdd pulse({low} {high} {data_start:.4e} 15p 15p {half:.4e} {DATA_PERIOD:.4e})",
-              "rclockp clockp_open clkinp 50",
-              f"vclockn clockn_open vdd pulse({high} {low} {data_start:.4e} 15p 15p {half:.4e} {DATA_PERIOD:.4e})",
-              "rclockn clockn_open clkinn 50"]
-    lines += [f"vcalclk calclk_open 0 pulse(0 {{vlogic}} 5n 100p 100p {CAL_PERIOD / 2 - 100e-12:.4e} {CAL_PERIOD:.4e})",
-              "rcalclk calclk_open calclk 100",
+    lines += bench.clock_source(DATA_PERIOD, start)
+    lines += ["vcalclk calclk_open 0 pwl(0 0 1 0)", "rcalclk calclk_open calclk 100",
               f"ven en_open 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + 100e-12:.4e} {{vlogic}})", "ren en_open en 100"]
-    lines += bench.logic_sources("mod", modcode, 4)
+    lines += bench.registers(bench.CODES[:4])
     lines += bench.static_reference(target_p, "p") + bench.static_reference(target_n, "n")
+    lines += bench.start_state("xdut.xanalog.yp")
     lines.append("xdut dinp dinn clkinp clkinn outp outn refp refn calclk en mod0 mod1 mod2 mod3 done"
                  " iref0 iref1 iref2 iref3 iref4 iref5 iref6 vdd vcc vlogic 0 sugrix")
     lines += logic_netlist()
-    lines += [f".tran 10p {stop:.4e} 0 50p uic", ".save v(outp) v(outn) v(done) v(en)",
-              ".control", "run", "wrdata levels.txt v(outp) v(outn) v(done) v(en)", ".endc"]
-    setting.run("wakeup", setting.deck("* sugrix wake-up", *lines))
-    data = bench.read_columns(setting.folder / "wakeup" / "levels.txt")
-    return data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7], data_start
+    lines.append(".save v(outp) v(outn) v(done) v(en) v(xdut.bp3) v(xdut.bp4) v(xdut.bn3) v(xdut.bn4)")
+    return setting.deck("* sugrix wake-up", *lines)
 
 
-def crossing(times, values, level):
-    above = np.nonzero(values > level)[0]
+def calibration_clock(session, edges_at, vlogic):
+    """The calibration clock, low but for a rising edge at each moment given and a 50 % high time."""
+    points = [0.0, 0.0]
+    for moment, following in zip(edges_at, list(edges_at[1:]) + [None]):
+        high_time = (following - moment) / 2 if following else CAL_PERIOD / 2
+        points += [moment, 0.0, moment + CAL_EDGE, vlogic, moment + high_time, vlogic, moment + high_time + CAL_EDGE, 0.0]
+    points += [points[-2] + 1.0, 0.0]
+    session.command(f"alter @vcalclk[pwl] = [ {' '.join(f'{value:.6g}' for value in points)} ]")
+
+
+def trim(setting, session):
+    """The DC trim rule on this circuit. en is high and the calibration clock still, so bias_cal
+    holds both codes at 0 under hold while the mod code steps. Seven clock edges then take it to
+    its first trial, code 16 on both arms, at mod code 8."""
+    bench.stop_clock(session)
+    mods = list(range(16)) + [bench.TRIM_BIAS_MOD]
+    states = [{name: bit * setting.vlogic for name, bit in zip(bench.CODES[:4], bench.bits_of(mod, 4))} for mod in mods]
+    starts, ends = bench.segment_ends(16)
+    trial_start = ends[-1] + 0.05 * bench.TRIM_SEGMENT
+    trial_edges = [trial_start + TRIM_CLOCK * (index + 0.5) for index in range(TRIAL_EDGES)]
+    ends.append(trial_edges[-1] + TRIM_CLOCK / 2 + bench.TRIM_SEGMENT)
+    bench.schedule(session, starts + [trial_start], states)
+    calibration_clock(session, trial_edges, setting.vlogic)
+    session.transient(bench.TRIM_SEGMENT / 30, ends[-1] + 0.1 * bench.TRIM_SEGMENT, bench.TRIM_SEGMENT / 10)
+
+    levels = bench.sample(session, ["v(outp)", "v(outn)"], ends)
+    codes = bench.sample(session, ["v(xdut.bp4)", "v(xdut.bp3)", "v(xdut.bn4)", "v(xdut.bn3)"], [ends[-2], ends[-1]])
+    expected = np.array([[0, 0, 0, 0], [1, 0, 1, 0]])
+    if np.any((codes > setting.vlogic / 2) != expected):
+        raise RuntimeError(f"bias_cal did not hold code 0 and then try code 16 during the trim: {codes.round(3).tolist()}")
+    code, swings, rbts = bench.choose_mod_code(setting, levels)
+    return code, swings, rbts
+
+
+def crossing_after(times, values, level, after):
+    """First rising crossing of level after a moment."""
+    above = np.nonzero((values > level) & (times > after))[0]
     if len(above) == 0:
         return None
     index = above[0]
-    if index == 0:
-        return times[0]
+    if times[index - 1] <= after:
+        return times[index]
     share = (level - values[index - 1]) / (values[index] - values[index - 1])
     return times[index - 1] + share * (times[index] - times[index - 1])
 
 
-def settled_since(times, values, start, end):
-    """Last time in start..end that the level was more than 5 mV from its value at end."""
-    inside = (times >= start) & (times <= end)
-    final = np.interp(end, times, values)
-    away = np.nonzero(inside & (np.abs(values - final) > SETTLED))[0]
-    return times[away[-1]] if len(away) else start
+def window_mean(times, values, start, stop):
+    inside = (times >= start) & (times <= stop)
+    return np.trapezoid(values[inside], times[inside]) / (times[inside][-1] - times[inside][0])
 
 
 def main():
@@ -81,25 +114,39 @@ def main():
     target_p = setting.parameter("target_mv", args.target)
     target_n = setting.parameter("target_n_mv", target_p)
 
-    modcode, _, _ = bench.trim_mod_code(setting)
-    times, outp, outn, done, enable, data_start = transient(setting, modcode, target_p, target_n)
+    session = setting.session("wakeup", deck(setting, target_p, target_n))
+    modcode, _, _ = trim(setting, session)
 
-    enabled = crossing(times, enable, setting.vlogic / 2)
-    finished = crossing(times, done, setting.vlogic / 2)
+    # wake-up from cold rails, the data clock still until done
+    start = data_start()
+    stop = start + PATTERNS * len(PATTERN) * DATA_PERIOD + 0.2e-9
+    edges_at = [FIRST_CAL_EDGE + CAL_PERIOD * index for index in range(int((stop - FIRST_CAL_EDGE) / CAL_PERIOD) + 1)]
+    calibration_clock(session, edges_at, setting.vlogic)
+    bench.hold_steady(session, {name: bit * setting.vlogic for name, bit in zip(bench.CODES[:4], bench.bits_of(modcode, 4))})
+    bench.run_clock(session, DATA_PERIOD, start)
+    session.transient(10e-12, stop, 50e-12)
+    times = session.vector("time")
+    outp, outn = session.vector("v(outp)"), session.vector("v(outn)")
+    done, enable = session.vector("v(done)"), session.vector("v(en)")
+
+    enabled = crossing_after(times, enable, setting.vlogic / 2, 0.0)
+    finished = None if enabled is None else crossing_after(times, done, setting.vlogic / 2, enabled)
     if enabled is None or finished is None:
         raise RuntimeError("en or done never rose")
-    quiet = data_start - 1e-9
-    settled = max(settled_since(times, arm, enabled, quiet) for arm in (outp, outn))
-    # The window closes 150 ns after en, half of the 300 ns allowed, to bound CPU time.
-    # A slower calibration therefore fails here rather than being measured.
-    if finished > quiet or settled > quiet - 2e-9:
-        raise RuntimeError(f"calibration did not finish within {WINDOW * 1e9:.0f} ns of en")
+    if finished > start - 0.2e-9:
+        raise RuntimeError(f"done rose at {finished * 1e9:.1f} ns, after the data clock started at {start * 1e9:.1f} ns")
 
-    window = (times >= data_start + 2 * 2 * DATA_PERIOD) & (times <= data_start + (2 + 2 * PATTERN_REPEATS) * 2 * DATA_PERIOD)
-    errors = []
+    # level in data, in whole pattern periods, the first from the moment data starts
+    span = len(PATTERN) * DATA_PERIOD
+    errors, settled = [], start
     for arm, target in ((outp, target_p), (outn, target_n)):
-        mean = np.trapezoid(arm[window], times[window]) / (times[window][-1] - times[window][0])
-        errors.append(abs(mean - (setting.vcc - target / 1000)))
+        means = [window_mean(times, arm, start + span * index, start + span * (index + 1)) for index in range(PATTERNS)]
+        errors.append(abs(np.mean(means[1:]) - (setting.vcc - target / 1000)))
+        away = [index for index, mean in enumerate(means) if abs(mean - means[-1]) > SETTLED]
+        if away:
+            settled = max(settled, start + span * (away[-1] + 1))
+    if settled >= start + span * (PATTERNS - 1):
+        raise RuntimeError("an arm's level in data did not settle within 5 mV before the last pattern")
 
     bench.figure("modcode", modcode)
     bench.figure("cal_time_ns", (max(finished, settled) - enabled) * 1e9)

@@ -1,4 +1,4 @@
-"""Shared parts of the channel's command benches: corner, netlists, sources, DC trim."""
+"""Shared parts of the channel's command benches: corner, deck, sources, controls and the DC trim."""
 
 import os
 import re
@@ -6,11 +6,22 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice, trim
+from . import ngshared, spice, trim
 
 ROOT = spice.ROOT
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CELLS = ["inbuf", "precoder", "encoder", "predriver", "outstage", "comparator"]
+
+# static controls of the analog channel, each from a register standing in the bench
+CODES = ["mod0", "mod1", "mod2", "mod3", "bp0", "bp1", "bp2", "bp3", "bp4", "bn0", "bn1", "bn2", "bn3", "bn4"]
+CONTROLS = CODES + ["half", "hold", "pd"]
+
+WARMUP = 30e-9
+TRIM_SEGMENT = 3e-9
+CONTROL_EDGE = 100e-12
+TRIM_BIAS_MOD = 8
+TRIM_BIAS_HIGH = 16
+START_RELEASE = 18e-9
 
 
 class Setting:
@@ -46,8 +57,11 @@ class Setting:
         fixture = (ROOT / "benches" / "fixture.spice").read_text()
         return "\n".join([title, self.header, self.netlist, f'.include "{STANDARD_CELLS}"', top, fixture, *parts, ".end", ""])
 
-    def run(self, name, deck):
-        return spice.run(deck, self.folder / name)
+    def session(self, name, deck):
+        """The deck loaded into one ngspice session in its own run folder."""
+        session = ngshared.Session(self.folder / name)
+        session.load(deck)
+        return session
 
 
 def _block_text(name):
@@ -58,79 +72,108 @@ def bits_of(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
-def logic_sources(prefix, code, width):
-    """DC sources holding a code at vlogic levels, as a register would."""
-    return [f"v{prefix}{bit} {prefix}{bit} 0 dc {{vlogic*{level}}}" for bit, level in enumerate(bits_of(code, width))]
-
-
-def analog_instance(name="xdut", codes="mod0 mod1 mod2 mod3 bp0 bp1 bp2 bp3 bp4 bn0 bn1 bn2 bn3 bn4"):
-    return (f"{name} dinp dinn clkinp clkinn outp outn refp refn calclk cmpp cmpn pd hold half {codes}"
+def analog_instance(name="xdut"):
+    return (f"{name} dinp dinn clkinp clkinn outp outn refp refn calclk cmpp cmpn pd hold half {' '.join(CODES)}"
             " iref0 iref1 iref2 iref3 iref4 iref5 iref6 vdd vcc vlogic 0 sugrix_analog")
 
 
-def supplies(ramp=False):
-    """Rails, reference mirror and EAM arms. A ramp powers the channel up from zero for a transient
-    started with uic, because the whole channel's operating point does not converge in ngspice."""
+def supplies():
+    """Rails ramped up from zero, reference mirror and EAM arms. Every transient starts with uic
+    from these ramps, because the whole channel's operating point does not converge in ngspice."""
     rails = [("vvdd", "vdd", "vdd", "2n"), ("vvcc", "vcc", "vcc", "2n"), ("vvlogic", "vlogic", "vlogic", "1n"), ("vvmaster", "vmaster", "vdd", "2n")]
-    lines = [f"{name} {node} 0 " + (f"pwl(0 0 {rise} {{{value}}})" if ramp else f"dc {{{value}}}") for name, node, value, rise in rails]
-    return lines + [".option itl4=100"] * ramp + ["xiref iref0 iref1 iref2 iref3 iref4 iref5 iref6 vdd vmaster 0 bench_iref",
+    lines = [f"{name} {node} 0 pwl(0 0 {rise} {{{value}}})" for name, node, value, rise in rails]
+    return lines + [".option itl4=100", "xiref iref0 iref1 iref2 iref3 iref4 iref5 iref6 vdd vmaster 0 bench_iref",
                     "xeamp outp eamp vcc eam_arm", "xeamn outn eamn vcc eam_arm"]
 
 
-# the driver alone, fed by a stand-in of the encoder's adder, for DC work
-DRIVER = [
-    ("xpredriver", "sp sn hold drvp drvn pd iref3 vlogic vdd 0", "predriver"),
-    ("xoutstage", "drvp drvn outp outn mod0 mod1 mod2 mod3 bp0 bp1 bp2 bp3 bp4 bn0 bn1 bn2 bn3 bn4 half pd iref4 vlogic vcc 0", "outstage"),
-    ("xsensep", "outp refp calclk cmpp pd iref5 vlogic vdd 0", "comparator"),
-    ("xsensen", "outn refn calclk cmpn pd iref6 vlogic vdd 0", "comparator"),
-]
-ADDER_LOAD = 100
-ADDER_STATES = {"plus": (0.0, 0.4), "zero": (0.2, 0.2), "minus": (0.4, 0.0), "hold": (0.0, 0.4)}
+def registers(names):
+    """Each control from a register: an ideal level through a kit buffer on vlogic, as a flip-flop's output stage."""
+    lines = []
+    for name in names:
+        lines += [f"v{name} {name}_register 0 pwl(0 0 1 0)", f"xbuffer_{name} {name} {name}_register vlogic 0 sg13g2_buf_1"]
+    return lines
 
 
-CONTROLS = ["mod0", "mod1", "mod2", "mod3", "bp0", "bp1", "bp2", "bp3", "bp4", "bn0", "bn1", "bn2", "bn3", "bn4", "half", "hold"]
+def control_levels(setting, mod, code_p, code_n, half=0, hold=1, pd=0):
+    bits = bits_of(mod, 4) + bits_of(code_p, 5) + bits_of(code_n, 5) + [half, hold, pd]
+    return {name: bit * setting.vlogic for name, bit in zip(CONTROLS, bits)}
 
 
-def driver_state(setting, mod, code_p, code_n, half=0, state="hold"):
-    """Levels of the driver's control inputs and adder stand-in for one DC state."""
-    low_p, low_n = ADDER_STATES[state]
-    levels = dict(zip(CONTROLS, bits_of(mod, 4) + bits_of(code_p, 5) + bits_of(code_n, 5) + [half, int(state == "hold")]))
-    levels = {name: level * setting.vlogic for name, level in levels.items()}
-    return levels | {"sp": -low_p, "sn": -low_n}
+def schedule(session, starts, states, names=None, edge=CONTROL_EDGE):
+    """Alter the register sources so that states[k] holds from starts[k] on."""
+    for name in names or states[0]:
+        points = [0.0, states[0][name]]
+        for moment, before, after in zip(starts[1:], states, states[1:]):
+            if after[name] != before[name]:
+                points += [moment, before[name], moment + edge, after[name]]
+        points += [points[-2] + 1.0, points[-1]]
+        session.command(f"alter @v{name}[pwl] = [ {' '.join(f'{value:.6g}' for value in points)} ]")
 
 
-def staircase(setting, name, states, probes, segment=3e-9, edge=100e-12, warmup=30e-9):
-    """Settled node voltages of the driver in each state, from one transient.
+def hold_steady(session, levels):
+    schedule(session, [0.0], [levels])
 
-    The driver's operating point does not converge in ngspice, so each state is held for
-    one segment of a transient that starts from ramped rails, and sampled just before its end.
-    The first state is held through a warm-up while the blocks bias up from cold.
-    Returns one row a state and one column a probe.
+
+def start_state(node):
+    """Sets the precoder's start state. Its toggle flip-flop would otherwise resolve from balance
+    as the tails come up, and swap the sub-eyes between runs. The pull is gone before any clock."""
+    return [f"iprecoderstart {node} 0 pwl(0 100u {START_RELEASE:.4e} 100u {START_RELEASE + 1e-10:.4e} 0)"]
+
+
+def segment_ends(count, warmup=WARMUP, segment=TRIM_SEGMENT):
+    starts = [0.0] + [warmup + segment * index for index in range(1, count)]
+    ends = [warmup + segment * (index + 1) - 0.05 * segment for index in range(count)]
+    return starts, ends
+
+
+def sample(session, names, moments):
+    """Node voltages at given moments of the last transient, one row a moment."""
+    times = session.vector("time")
+    if moments[-1] > times[-1] or moments[0] < times[0]:
+        raise ngshared.SimulationError("a sample falls outside the transient")
+    return np.array([np.interp(moments, times, session.vector(name)) for name in names]).T
+
+
+def trim_states(setting):
+    """Held states of the trim: every mod code at bias code 0, then code 16 at mod code 8."""
+    states = [control_levels(setting, mod, 0, 0) for mod in range(16)]
+    return states + [control_levels(setting, TRIM_BIAS_MOD, TRIM_BIAS_HIGH, TRIM_BIAS_HIGH)]
+
+
+def choose_mod_code(setting, levels):
+    """The trim rule on held levels: rows are mod codes 0..15 at code 0, then mod 8 at code 16."""
+    arms = []
+    for column in range(2):
+        rbt = trim.back_termination(levels[TRIM_BIAS_MOD, column], levels[16, column], 0, TRIM_BIAS_HIGH)
+        arms.append((rbt, list(levels[:16, column])))
+    code, swings = trim.choose(setting.vcc, arms, 0)
+    return code, swings, [rbt for rbt, _ in arms]
+
+
+def trim_mod_code(setting, session, quiet):
+    """Mod code for 1.6 Vpp on this circuit and mismatch draw, from a staircase transient under hold.
+
+    quiet() alters the bench's clock so that it stays still. Returns the code, the swing of every
+    code, Rbt of both arms and the held levels.
     """
-    changes = [warmup + segment * index for index in range(len(states))]
-    ends = [warmup + segment * (index + 1) - 0.1 * segment for index in range(len(states))]
-    stop = ends[-1] + 0.1 * segment
-    lines = supplies(ramp=True) + ["vcalclk calclk 0 dc 0", "vpd pd 0 dc 0"]
-    for source in [*CONTROLS, "sp", "sn"]:
-        points = [f"0 {states[0][source]:.4f}"]
-        for moment, before, after in zip(changes[1:], states, states[1:]):
-            if after[source] != before[source]:
-                points += [f"{moment:.5e} {before[source]:.4f}", f"{moment + edge:.5e} {after[source]:.4f}"]
-        node = source if source not in ("sp", "sn") else f"{source}_open"
-        lines.append(f"v{source} {node} {'vdd' if source in ('sp', 'sn') else '0'} pwl({' '.join(points)})")
-    lines += [f"rsp sp_open sp {ADDER_LOAD}", f"rsn sn_open sn {ADDER_LOAD}"]
-    lines += static_reference(660, "p") + static_reference(660, "n")
-    lines += [f"{instance} {nets} {cell}" for instance, nets, cell in DRIVER]
-    vectors = " ".join(f"v({probe})" for probe in probes)
-    lines += [f".tran {0.1 * segment:.4e} {stop:.5e} 0 50p uic", f".save {vectors}",
-              ".control", "run", "linearize", f"wrdata samples.txt {vectors}", ".endc"]
-    setting.run(name, setting.deck(f"* sugrix {name}", *lines))
-    data = np.loadtxt(setting.folder / name / "samples.txt", ndmin=2)
-    times = data[:, 0]
-    rows = [int(np.argmin(np.abs(times - end))) for end in ends]
-    if any(abs(times[row] - end) > segment * 1e-3 for row, end in zip(rows, ends)):
-        raise RuntimeError("the staircase samples do not fall at the segment ends")
-    return data[rows][:, 1::2]
+    quiet()
+    states = trim_states(setting)
+    starts, ends = segment_ends(len(states))
+    schedule(session, starts, states)
+    session.transient(TRIM_SEGMENT / 30, ends[-1] + 0.1 * TRIM_SEGMENT, TRIM_SEGMENT / 10)
+    levels = sample(session, ["v(outp)", "v(outn)"], ends)
+    code, swings, rbts = choose_mod_code(setting, levels)
+    return code, swings, rbts, levels
+
+
+def calibrated_codes(setting, modcode, target_mv, levels):
+    """Bias codes the search would settle on for a target, from the trim's held levels.
+
+    The search keeps a bit while the arm is still above vcc - target, so each arm ends on
+    the highest such code, to which half then adds half a step.
+    """
+    steps = [(levels[TRIM_BIAS_MOD, column] - levels[16, column]) / TRIM_BIAS_HIGH for column in range(2)]
+    return [trim.searched_code(levels[modcode, column], steps[column], setting.vcc, target_mv, 31) for column in range(2)]
 
 
 def differential_source(name, positive, negative, times, levels):
@@ -140,6 +183,30 @@ def differential_source(name, positive, negative, times, levels):
     points_n = " ".join(f"{time:.4e} {low if level else high}" for time, level in zip(times, levels))
     return [f"v{name}p {name}p_open vdd pwl({points_p})", f"r{name}p {name}p_open {positive} 50",
             f"v{name}n {name}n_open vdd pwl({points_n})", f"r{name}n {name}n_open {negative} 50"]
+
+
+def clock_source(period, start):
+    """The data clock, a 100 ohm differential source with 15 ps edges, rising first at start."""
+    high, low = -0.15, -0.45
+    width = period / 2 - 15e-12
+    return [f"vclockp clockp_open vdd pulse({low} {high} {start:.4e} 15p 15p {width:.4e} {period:.4e})",
+            "rclockp clockp_open clkinp 50",
+            f"vclockn clockn_open vdd pulse({high} {low} {start:.4e} 15p 15p {width:.4e} {period:.4e})",
+            "rclockn clockn_open clkinn 50"]
+
+
+def run_clock(session, period, start):
+    high, low = -0.15, -0.45
+    width = period / 2 - 15e-12
+    session.command(f"alter @vclockp[pulse] = [ {low} {high} {start:.4e} 15p 15p {width:.4e} {period:.4e} ]")
+    session.command(f"alter @vclockn[pulse] = [ {high} {low} {start:.4e} 15p 15p {width:.4e} {period:.4e} ]")
+
+
+def stop_clock(session):
+    """The data clock held low, as while the link idles or calibrates."""
+    high, low = -0.15, -0.45
+    session.command(f"alter @vclockp[pulse] = [ {low} {low} 0 15p 15p 1n 2n ]")
+    session.command(f"alter @vclockn[pulse] = [ {high} {high} 0 15p 15p 1n 2n ]")
 
 
 def edges(start, period, levels, edge=15e-12, first=0):
@@ -159,36 +226,12 @@ def static_reference(target_mv, arm):
     return [f"vref{arm} ref{arm}_open vcc dc {-target_mv / 1000:.6f}", f"rref{arm} ref{arm}_open ref{arm} 50"]
 
 
-def trim_mod_code(setting, bias_low=0, bias_high=31, bias_mod=8):
-    """Mod code for 1.6 Vpp at this corner and sample, by the DC trim rule under hold."""
-    states = [driver_state(setting, mod, bias_low, bias_low) for mod in range(16)]
-    states.append(driver_state(setting, bias_mod, bias_high, bias_high))
-    levels = staircase(setting, "trim", states, ["outp", "outn"])
-    arms = []
-    for column in range(2):
-        rbt = trim.back_termination(levels[bias_mod, column], levels[16, column], bias_low, bias_high)
-        arms.append((rbt, list(levels[:16, column])))
-    code, swings = trim.choose(setting.vcc, arms, bias_low)
-    setting.held = levels
-    return code, swings, [rbt for rbt, _ in arms]
-
-
-def calibrated_codes(setting, modcode, target_mv, bias_mod=8, bias_high=31):
-    """Bias codes the search would settle on for a target, from the trim's held levels.
-
-    The search keeps a bit while the arm is still above vcc - target, so each arm ends on
-    the highest such code, to which half then adds half a step.
-    """
-    steps = [(setting.held[bias_mod, column] - setting.held[16, column]) / bias_high for column in range(2)]
-    return [trim.searched_code(setting.held[modcode, column], steps[column], setting.vcc, target_mv, bias_high) for column in range(2)]
-
-
-def read_columns(path):
-    """Columns written by ngspice's wrdata (time and value pairs)."""
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[0] < 10:
-        raise RuntimeError(f"{path}: too few samples")
-    return data
+def mean_current(session, source, start, stop):
+    times, current = session.vector("time"), session.vector(f"i({source})")
+    inside = (times >= start) & (times <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise ngshared.SimulationError(f"too few points of i({source}) between {start} and {stop}")
+    return np.trapezoid(current[inside], times[inside]) / (times[inside][-1] - times[inside][0])
 
 
 def figure(name, value):

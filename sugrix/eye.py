@@ -154,3 +154,75 @@ def measure(times, volts, bits, period, first, start, count, longest_delay, step
     except ValueError:
         crossing = math.nan
     return Eye(errors, count, upper, lower, high - low, crossing, delay, (low, middle, high))
+
+
+@dataclasses.dataclass
+class Middle:
+    offset_pct: float
+    ripple_pct: float
+    runs: int
+    open_share_pct: float
+
+
+def middle_runs(expected, shortest=3):
+    """(first, last) index of every run of at least `shortest` middle symbols."""
+    runs, first = [], None
+    for index, level in enumerate(list(expected) + [1]):
+        if level == 0 and first is None:
+            first = index
+        elif level != 0 and first is not None:
+            if index - first >= shortest:
+                runs.append((first, index - 1))
+            first = None
+    return runs
+
+
+def middle(times, volts, bits, period, first, start, count, eye, steps=64):
+    """Placement and flatness of the middle level, and the share of the bit with both sub-eyes half open.
+
+    The share is the run of phases around the sampling instant over which each sub-eye's gap
+    stays at least half the level spacing found at that instant.
+
+    The offset is the middle level's distance from the midpoint of the outer levels, and the
+    ripple the peak-to-peak voltage inside runs of three or more middle symbols with the first
+    and last bit of each run left out, both in percent of the level spacing (half the outer
+    levels' distance). Bit k is sampled at start + k * period + eye.delay.
+    """
+    low, centre, high = eye.levels
+    spacing = (high - low) / 2
+    if spacing <= 0:
+        raise ValueError("the outer levels are not in order")
+    expected = symbols(np.asarray(bits, dtype=np.int8))[first:first + count]
+    moments = start + np.arange(first, first + count) * period + eye.delay
+    runs = middle_runs(expected)
+    if not runs:
+        raise ValueError("no run of three middle symbols among the judged bits")
+    ripple = 0.0
+    for run_first, run_last in runs:
+        inside = (times >= moments[run_first + 1] - period / 2) & (times <= moments[run_last - 1] + period / 2)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError("a middle run holds too few samples")
+        ripple = max(ripple, np.ptp(volts[inside]))
+
+    # the run of phases around the sampling instant over which both sub-eyes stay half open
+    sign = 1 if np.dot(np.interp(moments, times, volts) - np.mean(np.interp(moments, times, volts)), expected) >= 0 else -1
+
+    ordered = sign * expected
+
+    def half_open(offset):
+        samples = np.interp(moments + offset, times, volts)
+        upper_gap = samples[ordered == 1].min() - samples[ordered == 0].max()
+        lower_gap = samples[ordered == 0].min() - samples[ordered == -1].max()
+        return upper_gap >= 0.5 * (high - centre) and lower_gap >= 0.5 * (centre - low)
+
+    step = period / steps
+    phases = 0
+    if half_open(0.0):
+        phases = 1
+        for direction in (1, -1):
+            offset = direction * step
+            while abs(offset) < period and half_open(offset):
+                phases += 1
+                offset += direction * step
+    share = min(phases * step / period * 100, 100.0)
+    return Middle(abs(centre - (low + high) / 2) / spacing * 100, ripple / spacing * 100, len(runs), share)

@@ -1,0 +1,115 @@
+"""ngspice as a shared library, so that several analyses of one circuit run in one process.
+
+A trim and the transient that uses its result must see one mismatch draw. ngspice draws
+mismatch once, when the circuit is read, so both run here on one loaded circuit, and
+the Python between them reads vectors and alters sources.
+"""
+
+import ctypes
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+
+LIBRARY = "libngspice.so.0"
+FAILURE = re.compile(r"(?i)^(?:error\b|error:|fatal\b)|timestep too small|simulation\(s\) aborted|interrupted due to error|"
+                     r"no such command|could not find a valid modelname|unable to open|is not a valid .* line|^undefined parameter|"
+                     r"^too (?:few|many) parameters for subcircuit")
+
+_SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+class _Vector(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p), ("length", ctypes.c_int)]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Session:
+    """One circuit loaded into ngspice; commands run in this thread, one at a time."""
+
+    _opened = False
+
+    def __init__(self, folder):
+        if Session._opened:
+            raise SimulationError("ngspice's shared library holds one session a process")
+        Session._opened = True
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.lines = []
+        self.exited = None
+        self.library = ctypes.CDLL(LIBRARY)
+        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.library.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(_Vector)
+        # the callbacks must outlive the session, or ngspice calls freed code
+        self._callbacks = (_SEND_CHAR(self._print), _SEND_STAT(lambda *_: 0), _EXIT(self._exit))
+        self.library.ngSpice_Init.argtypes = [*map(type, self._callbacks)] + [ctypes.c_void_p] * 4
+        self.library.ngSpice_Init(*self._callbacks, None, None, None, None)
+        for path in sorted((spice.kit() / "osdi").glob("*.osdi")):
+            self.command(f"osdi {path}")
+        self.command("set num_threads=1")
+        self.command("set ng_nomodcheck")
+
+    def _print(self, text, _ident, _user):
+        self.lines.append(text.decode(errors="replace"))
+        return 0
+
+    def _exit(self, status, _unload, _quit, _ident, _user):
+        self.exited = status
+        return 0
+
+    def command(self, text):
+        """Run one ngspice command; any error line it prints raises."""
+        start = len(self.lines)
+        status = self.library.ngSpice_Command(text.encode())
+        self.save_log()
+        problems = self._problems(start)
+        if status != 0 or problems or self.exited is not None:
+            raise SimulationError(f"ngspice failed on '{text[:60]}' in {self.folder}: "
+                                  f"{(problems or [f'status {status}, exit {self.exited}'])[0].strip()}")
+
+    def load(self, deck):
+        """Read a deck's text (title first, no .control block) as the circuit."""
+        (self.folder / "deck.sp").write_text(deck)
+        lines = deck.splitlines()
+        if not lines or any(line.strip().lower().startswith(".control") for line in lines):
+            raise SimulationError("a deck for the session has a title and no .control block")
+        start = len(self.lines)
+        array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
+        status = self.library.ngSpice_Circ(array)
+        self.save_log()
+        problems = self._problems(start)
+        if status != 0 or problems:
+            raise SimulationError(f"ngspice could not read the deck in {self.folder}: "
+                                  f"{(problems or [f'status {status}'])[0].strip()}")
+
+    def _problems(self, start):
+        found = []
+        for line in self.lines[start:]:
+            text = re.sub(r"^std(?:out|err) ", "", line).strip()
+            if FAILURE.search(text):
+                found.append(text)
+        return found
+
+    def vector(self, name):
+        """A real vector of the current plot, copied."""
+        pointer = self.library.ngGet_Vec_Info(name.encode())
+        if not pointer or not pointer.contents.real or pointer.contents.length < 1:
+            raise SimulationError(f"no vector {name} in {self.folder}")
+        found = pointer.contents
+        return np.ctypeslib.as_array(found.real, shape=(found.length,)).copy()
+
+    def transient(self, step, stop, tmax):
+        self.command(f"tran {step:.4g} {stop:.6g} 0 {tmax:.4g} uic")
+
+    def save_log(self):
+        (self.folder / "run.log").write_text("\n".join(self.lines) + "\n")
