@@ -43,6 +43,7 @@ def transient(setting, session, modcode, gbps, codes, half):
     period = 1e-9 / gbps
     bits = stream()
     stop = START + len(bits) * period
+    session.reset()
     bench.run_clock(session, period, START)
     bench.hold_steady(session, bench.control_levels(setting, modcode, *codes, half=half, hold=0))
     session.transient(5e-12, stop, 20e-12)

@@ -36,7 +36,7 @@ class Timeline:
         self.now = bench.WARMUP
         self.starts, self.states = [0.0], [first]
         self.clock = [0.0, 0]
-        self.data = [0.0, 1]
+        self.data = [0.0, 0]
         self.samples = []
         self.windows = []
 
@@ -124,8 +124,9 @@ def main():
         timeline.now += SPEED_SETTLE - SEGMENT
         timeline.samples.pop()
         timeline.burst(bits, (4, modcode, 1, code_p, code_n, "data at 25 Gb/s"))
+    session.reset()
     timeline.sources(session)
-    session.transient(SEGMENT / 100, timeline.now, SEGMENT / 10)
+    session.transient(SEGMENT / 20, timeline.now, SEGMENT / 10)
 
     times = session.vector("time")
     volts = {probe: session.vector(f"v({probe})") for probe in probes}

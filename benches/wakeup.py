@@ -19,6 +19,7 @@ DATA_PERIOD = 1e-9
 PATTERN = [0, 1, 0, 1]
 PATTERNS = 3
 SETTLED = 5e-3
+STEP_LIMIT = 50e-12
 TRIM_CLOCK = 4e-9
 TRIAL_EDGES = 7
 
@@ -68,6 +69,7 @@ def trim(setting, session):
     """The DC trim rule on this circuit. en is high and the calibration clock still, so bias_cal
     holds both codes at 0 under hold while the mod code steps. Seven clock edges then take it to
     its first trial, code 16 on both arms, at mod code 8."""
+    session.reset()
     bench.stop_clock(session)
     mods = list(range(16)) + [bench.TRIM_BIAS_MOD]
     states = [{name: bit * setting.vlogic for name, bit in zip(bench.CODES[:4], bench.bits_of(mod, 4))} for mod in mods]
@@ -80,6 +82,7 @@ def trim(setting, session):
     session.transient(bench.TRIM_SEGMENT / 30, ends[-1] + 0.1 * bench.TRIM_SEGMENT, bench.TRIM_SEGMENT / 10)
 
     levels = bench.sample(session, ["v(outp)", "v(outn)"], ends)
+    bench.keep(session, "trim.txt", ["time", "v(outp)", "v(outn)", "v(xdut.bp4)", "v(xdut.bn4)"])
     codes = bench.sample(session, ["v(xdut.bp4)", "v(xdut.bp3)", "v(xdut.bn4)", "v(xdut.bn3)"], [ends[-2], ends[-1]])
     expected = np.array([[0, 0, 0, 0], [1, 0, 1, 0]])
     if np.any((codes > setting.vlogic / 2) != expected):
@@ -109,8 +112,9 @@ def main():
     parser = argparse.ArgumentParser(description="wake-up bench")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--target", type=float, default=660)
+    parser.add_argument("--folder", help="run folder, for runs by hand")
     args = parser.parse_args()
-    setting = bench.Setting(args.corner)
+    setting = bench.Setting(args.corner, args.folder)
     target_p = setting.parameter("target_mv", args.target)
     target_n = setting.parameter("target_n_mv", target_p)
 
@@ -121,10 +125,12 @@ def main():
     start = data_start()
     stop = start + PATTERNS * len(PATTERN) * DATA_PERIOD + 0.2e-9
     edges_at = [FIRST_CAL_EDGE + CAL_PERIOD * index for index in range(int((stop - FIRST_CAL_EDGE) / CAL_PERIOD) + 1)]
+    session.reset()
     calibration_clock(session, edges_at, setting.vlogic)
     bench.hold_steady(session, {name: bit * setting.vlogic for name, bit in zip(bench.CODES[:4], bench.bits_of(modcode, 4))})
     bench.run_clock(session, DATA_PERIOD, start)
-    session.transient(10e-12, stop, 50e-12)
+    session.transient(10e-12, stop, STEP_LIMIT)
+    bench.keep(session, "levels.txt", ["time", "v(outp)", "v(outn)", "v(done)", "v(en)"])
     times = session.vector("time")
     outp, outn = session.vector("v(outp)"), session.vector("v(outn)")
     done, enable = session.vector("v(done)"), session.vector("v(en)")
@@ -148,6 +154,8 @@ def main():
     if settled >= start + span * (PATTERNS - 1):
         raise RuntimeError("an arm's level in data did not settle within 5 mV before the last pattern")
 
+    phases = [(0, enabled), (enabled, finished), (finished, stop)]
+    print("# time points before en, calibrating, in data: " + ", ".join(str(np.count_nonzero((times >= first) & (times < last))) for first, last in phases))
     bench.figure("modcode", modcode)
     bench.figure("cal_time_ns", (max(finished, settled) - enabled) * 1e9)
     bench.figure("done_ns", (finished - enabled) * 1e9)

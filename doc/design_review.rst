@@ -148,3 +148,73 @@ as built, and the shortest run that shows it is named.
      - Both encoder latches are clocked from the dummy gate's output, like the
        precoder's flip-flop.
      - ``channel`` (rows prbs_errors_typical, prbs_errors, eye rows).
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a review reads a circuit, with its netlists, waveforms and
+short runs at one corner. Cases B1 to B7 concern the benches and cases C1 to C10 the
+circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The channel deck had ``.meas`` lines and a ``.control`` block with ``run`` and
+       no ``quit``, so ``ngspice -b`` ran its transient twice (941 s of CPU where
+       497 s would do, typical).
+     - Doubles the CPU time of a sign-off.
+     - The command benches now drive ngspice as a shared library from Python
+       (``sugrix.ngshared``) and hold no ``.control`` block. Every block bench that
+       has one ends it with ``quit``.
+     - ``tests/test_ngshared.py``; every bench's run log holds one transient a phase.
+   * - B2
+     - The trim ran on a deck of the driver alone, so under mismatch it read another
+       chip than the wake-up transient (typical, seed 1: trim 15.8 and 16.2 mA, the
+       transient 18.7 mA, error 75.1 mV).
+     - Voids cal_error_mismatch.
+     - The trim and the transient that uses it run on one loaded circuit, the whole
+       channel, in one ngspice session: a staircase transient under ``hold``, then
+       ``reset`` (which keeps the mismatch draw) and the transient. The wake-up bench
+       takes its second bias code from ``bias_cal``'s first trial (code 16).
+     - ``channel``, ``headroom`` and ``wakeup`` print ``modcode``;
+       ``tests/test_ngshared.py`` shows an alter reaching the next transient.
+   * - B3
+     - cal_error was read 4 to 12 ns into data after 39 ns in one outer state, so it
+       carried a thermal tail of about 12 mV.
+     - Inflates cal_error.
+     - Data starts 1 ns after ``done``, so the channel never rests in an outer state,
+       and the level is the mean over whole periods of the +1, 0, 0, -1 pattern.
+     - ``wakeup`` at every corner (rows cal_error, cal_error_mismatch).
+   * - B4
+     - ``done`` was taken at its first crossing, a glitch during the vlogic ramp at
+       slow_cold, so ``done_ns`` read -3.1 ns.
+     - Wrong cal_time.
+     - ``done`` is read as its first rise after ``en``, and the bench fails if it
+       rises after the data clock starts.
+     - ``wakeup`` (row cal_time).
+   * - B5
+     - The precoder's toggle flip-flop resolved from balance, so the upper and lower
+       eyes swapped between runs that differed only in step control.
+     - Figures that do not repeat.
+     - The benches pull ``yp`` down with 100 uA until 18 ns, before any clock edge,
+       so the flip-flop always starts in one state.
+     - ``channel`` and ``headroom``.
+   * - B6
+     - ``hold``, ``half``, ``pd`` and the codes came from ideal voltage sources.
+     - Controls unlike the silicon's.
+     - Each static control comes from a register level through a kit buffer
+       (sg13g2_buf_1) on vlogic, in the channel, headroom, wake-up, power-down and
+       comparator benches.
+     - Every bench.
+   * - B7
+     - ``make sim`` stopped at ``import matplotlib`` on a fresh machine.
+     - The README's command fails.
+     - ``make sim`` and ``make test`` install the Python packages they import first.
+     - ``.ci/run`` in a fresh clone.

@@ -156,14 +156,22 @@ def trim_mod_code(setting, session, quiet):
     quiet() alters the bench's clock so that it stays still. Returns the code, the swing of every
     code, Rbt of both arms and the held levels.
     """
+    session.reset()
     quiet()
     states = trim_states(setting)
     starts, ends = segment_ends(len(states))
     schedule(session, starts, states)
     session.transient(TRIM_SEGMENT / 30, ends[-1] + 0.1 * TRIM_SEGMENT, TRIM_SEGMENT / 10)
     levels = sample(session, ["v(outp)", "v(outn)"], ends)
+    keep(session, "trim.txt", ["time", "v(outp)", "v(outn)"])
     code, swings, rbts = choose_mod_code(setting, levels)
     return code, swings, rbts, levels
+
+
+def keep(session, name, vectors):
+    """Write vectors of the last transient into the run folder, for reading the waveforms."""
+    np.savetxt(session.folder / name, np.column_stack([session.vector(vector) for vector in vectors]),
+               header=" ".join(vectors), fmt="%.6e")
 
 
 def calibrated_codes(setting, modcode, target_mv, levels):

@@ -108,6 +108,10 @@ class Session:
         found = pointer.contents
         return np.ctypeslib.as_array(found.real, shape=(found.length,)).copy()
 
+    def reset(self):
+        """Back to the circuit as read, its mismatch draw kept and every alter undone."""
+        self.command("reset")
+
     def transient(self, step, stop, tmax):
         self.command(f"tran {step:.4g} {stop:.6g} 0 {tmax:.4g} uic")
 

@@ -22,10 +22,23 @@ def kit():
     return path
 
 
+# crossings that the specification's ranges allow, run by hand beside the locked corners
+CROSSINGS = [
+    {"name": "fast_hot_low", "process": "ff", "vdd": 2.375, "temp": 100, "res": "bcs", "cap": "bcs", "hbt": "bcs",
+     "params": {"vcc": 3.135, "vlogic": 1.14}},
+    {"name": "fast_devices_slow_passives", "process": "ff", "vdd": 2.375, "temp": 100, "res": "wcs", "cap": "wcs", "hbt": "bcs",
+     "params": {"vcc": 3.135, "vlogic": 1.14}},
+    {"name": "slow_devices_fast_passives", "process": "ss", "vdd": 2.625, "temp": 0, "res": "bcs", "cap": "bcs", "hbt": "wcs",
+     "params": {"vcc": 3.465, "vlogic": 1.26}},
+    {"name": "slow_cold_high", "process": "ss", "vdd": 2.625, "temp": 0, "res": "wcs", "cap": "wcs", "hbt": "wcs",
+     "params": {"vcc": 3.465, "vlogic": 1.26}},
+]
+
+
 def corners():
-    """The specification's corners, by name."""
+    """The specification's corners and the crossings, by name."""
     table = tomllib.loads(LIMITS.read_text())
-    return {entry["name"]: entry for entry in table["corner"]}
+    return {entry["name"]: entry for entry in table["corner"] + CROSSINGS}
 
 
 def header(corner_name, seed=None):
