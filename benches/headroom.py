@@ -11,7 +11,7 @@ from sugrix import bench, netlist  # noqa: E402
 from sugrix.prbs import prbs7  # noqa: E402
 
 ENDS = [(0, 0), (31, 31), (0, 31), (31, 0)]
-SEGMENT = 2e-9
+SEGMENT = 1e-9
 PERIOD = 40e-12
 CLOCK_EDGE = 15e-12
 # bits clocked in to leave the encoder in an outer state, then the middle, then the other outer state
@@ -20,13 +20,18 @@ SPEED_BITS = 24
 SPEED_SETTLE = 2e-9
 
 
-def code_points(modcode):
-    """Every code of both arms at the trimmed mod code, and the code ends at its neighbours."""
+def code_points():
+    """Every code of both arms at the trimmed mod code (slot 0), and the code ends at its neighbours."""
     found = []
-    for mod in sorted({max(0, min(15, modcode + shift)) for shift in (-1, 0, 1)}):
-        pairs = [(code, code) for code in range(32)] + ENDS[2:] if mod == modcode else ENDS
-        found += [(mod, half, code_p, code_n) for half in (0, 1) for code_p, code_n in pairs]
+    for shift in (-1, 0, 1):
+        pairs = [(code, code) for code in range(32)] + ENDS[2:] if shift == 0 else ENDS
+        found += [(shift, half, code_p, code_n) for half in (0, 1) for code_p, code_n in pairs]
     return found
+
+
+def slot_levels(setting, shift, code_p, code_n, half=0, hold=1):
+    """Register levels with the mod code left as a shift from the trimmed code, kept under 'shift'."""
+    return bench.control_levels(setting, 0, code_p, code_n, half=half, hold=hold) | {"shift": shift}
 
 
 class Timeline:
@@ -60,29 +65,49 @@ class Timeline:
         self.now += PERIOD
 
     def clock_high(self, label):
-        """The clock stopped in its high phase, as a wake-up may find it."""
+        """The clock stopped in its high phase, as a wake-up may find it. The data is a 1 then,
+        so the precoder does not toggle and the next burst finds the state it expects."""
+        self.data += [self.now - PERIOD, self.data[-1], self.now - PERIOD + CLOCK_EDGE, 1]
         self.clock += [self.now, 0, self.now + CLOCK_EDGE, 1]
         self.now += SEGMENT
         self.samples.append((self.now - 0.05 * SEGMENT, label))
         self.clock += [self.now, 1, self.now + CLOCK_EDGE, 0]
         self.now += PERIOD
 
-    def sources(self, session):
-        bench.schedule(session, self.starts, self.states)
+    def waveforms(self):
+        """PWL points of the registers but the mod bits, the data clock and the data, for the deck.
+
+        ngspice keeps only 200 numbers of an altered vector, so these long waveforms go into the
+        deck, and only the mod bits, which change a few times, are altered once the trim is done.
+        """
+        points = {name: bench.steps(self.starts, self.states, name) for name in bench.CONTROLS[4:]}
         high, low = -0.15, -0.45
-        for name, values in (("clockp", self.clock), ("clockn", [1 - value if index % 2 else value for index, value in enumerate(self.clock)]),
-                             ("datap", self.data), ("datan", [1 - value if index % 2 else value for index, value in enumerate(self.data)])):
-            points = [low + (high - low) * value if index % 2 else value for index, value in enumerate(values)]
-            points += [points[-2] + 1.0, points[-1]]
-            session.command(f"alter @v{name}[pwl] = [ {' '.join(f'{value:.6g}' for value in points)} ]")
+        for name, values in (("clockp", self.clock), ("clockn", _inverse(self.clock)),
+                             ("datap", self.data), ("datan", _inverse(self.data))):
+            levels = [low + (high - low) * value if index % 2 else value for index, value in enumerate(values)]
+            points[name] = levels + [levels[-2] + 1.0, levels[-1]]
+        return points
+
+    def mod_bits(self, setting, session, modcode):
+        """The mod code of each state, from the trimmed code and the state's shift."""
+        states = []
+        for state in self.states:
+            mod = max(0, min(15, modcode + state["shift"]))
+            states.append({name: bit * setting.vlogic for name, bit in zip(bench.CODES[:4], bench.bits_of(mod, 4))})
+        bench.schedule(session, self.starts, states)
 
 
-def deck(setting, probes):
+def _inverse(values):
+    return [1 - value if index % 2 else value for index, value in enumerate(values)]
+
+
+def deck(setting, probes, waveforms):
     lines = bench.supplies()
     for name, node in (("clock", "clkin"), ("data", "din")):
-        lines += [f"v{name}p {name}p_open vdd pwl(0 -0.45 1 -0.45)", f"r{name}p {name}p_open {node}p 50",
-                  f"v{name}n {name}n_open vdd pwl(0 -0.15 1 -0.15)", f"r{name}n {name}n_open {node}n 50"]
-    lines += bench.registers(bench.CONTROLS)
+        for side in "pn":
+            points = " ".join(f"{value:.9g}" for value in waveforms[name + side])
+            lines += [f"v{name}{side} {name}{side}_open vdd pwl({points})", f"r{name}{side} {name}{side}_open {node}{side} 50"]
+    lines += bench.registers(bench.CONTROLS, waveforms)
     lines += ["vcalclk calclk 0 dc 0"]
     lines += bench.static_reference(660, "p") + bench.static_reference(660, "n")
     lines += bench.start_state("xdut.yp")
@@ -103,32 +128,35 @@ def main():
         raise RuntimeError("no npn13G2 found in the channel's netlist")
     probes = sorted({node for _, (collector, _, emitter, *_) in hbts for node in (collector, emitter) if node != "0"})
 
-    session = setting.session("headroom", deck(setting, probes))
-    modcode, _, _, _ = bench.trim_mod_code(setting, session, lambda: None)
-
     # held states over the codes: hold first, then the three data states with the clock stopped low
-    points = code_points(modcode)
-    timeline = Timeline(bench.control_levels(setting, modcode, 0, 0, hold=1))
+    timeline = Timeline(slot_levels(setting, 0, 0, 0))
     for block in range(4):
         if block:
             timeline.burst(STATE_BURSTS[block - 1])
-        for mod, half, code_p, code_n in points:
-            timeline.hold(bench.control_levels(setting, mod, code_p, code_n, half=half, hold=int(block == 0)),
-                          (block, mod, half, code_p, code_n, "clock low"))
-        timeline.clock_high((block, modcode, 1, 31, 31, "clock high"))
+        for shift, half, code_p, code_n in code_points():
+            timeline.hold(slot_levels(setting, shift, code_p, code_n, half=half, hold=int(block == 0)),
+                          (block, shift, half, code_p, code_n, "clock low"))
+        timeline.clock_high((block, 0, 1, 31, 31, "clock high"))
 
     # data at speed with half raised, each arm at both code ends
     bits = prbs7(SPEED_BITS, 0x35)
     for code_p, code_n in ENDS[2:]:
-        timeline.hold(bench.control_levels(setting, modcode, code_p, code_n, half=1, hold=0), None)
+        timeline.hold(slot_levels(setting, 0, code_p, code_n, half=1, hold=0), None)
         timeline.now += SPEED_SETTLE - SEGMENT
         timeline.samples.pop()
-        timeline.burst(bits, (4, modcode, 1, code_p, code_n, "data at 25 Gb/s"))
+        timeline.burst(bits, (4, 0, 1, code_p, code_n, "data at 25 Gb/s"))
+
+    session = setting.session("headroom", deck(setting, probes, timeline.waveforms()))
+    # the trim's staircase ends long before the first clock burst of the deck's own waveforms
+    modcode, _, _, _ = bench.trim_mod_code(setting, session, lambda: None)
+    if bench.segment_ends(17)[1][-1] > timeline.clock[2] - 1e-9:
+        raise RuntimeError("the trim overlaps the headroom sweep's first clock burst")
     session.reset()
-    timeline.sources(session)
+    timeline.mod_bits(setting, session, modcode)
     session.transient(SEGMENT / 20, timeline.now, SEGMENT / 10)
 
     times = session.vector("time")
+    print(f"# time points of the sweep: {len(times)}")
     volts = {probe: session.vector(f"v({probe})") for probe in probes}
     differential = session.vector("v(outp)") - session.vector("v(outn)")
 
@@ -161,7 +189,8 @@ def main():
 
     names = {0: "hold", 1: "data state A", 2: "data state B", 3: "data state C", 4: "switching"}
     for key in ("min", "max"):
-        value, device, (block, mod, half, code_p, code_n, clock) = results[key]
+        value, device, (block, shift, half, code_p, code_n, clock) = results[key]
+        mod = max(0, min(15, modcode + shift))
         print(f"# vce {key} {value:.4f} V at {device}, {names[block]}, mod {mod}, half {half}, codes {code_p}/{code_n}, {clock}")
     bench.figure("modcode", modcode)
     bench.figure("vce_min_v", results["min"][0])

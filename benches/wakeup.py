@@ -17,9 +17,9 @@ CAL_EDGE = 100e-12
 DONE_EDGE = 12
 DATA_PERIOD = 1e-9
 PATTERN = [0, 1, 0, 1]
-PATTERNS = 3
+PATTERNS = 2
 SETTLED = 5e-3
-STEP_LIMIT = 50e-12
+STEP_LIMIT = 200e-12
 TRIM_CLOCK = 4e-9
 TRIAL_EDGES = 7
 
@@ -62,7 +62,7 @@ def calibration_clock(session, edges_at, vlogic):
         high_time = (following - moment) / 2 if following else CAL_PERIOD / 2
         points += [moment, 0.0, moment + CAL_EDGE, vlogic, moment + high_time, vlogic, moment + high_time + CAL_EDGE, 0.0]
     points += [points[-2] + 1.0, 0.0]
-    session.command(f"alter @vcalclk[pwl] = [ {' '.join(f'{value:.6g}' for value in points)} ]")
+    session.alter("vcalclk", "pwl", points)
 
 
 def trim(setting, session):
@@ -113,8 +113,9 @@ def main():
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--target", type=float, default=660)
     parser.add_argument("--folder", help="run folder, for runs by hand")
+    parser.add_argument("--seed", type=int, help="mismatch sample, for runs by hand")
     args = parser.parse_args()
-    setting = bench.Setting(args.corner, args.folder)
+    setting = bench.Setting(args.corner, args.folder, args.seed)
     target_p = setting.parameter("target_mv", args.target)
     target_n = setting.parameter("target_n_mv", target_p)
 

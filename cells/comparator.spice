@@ -6,8 +6,11 @@
 Xpdinv pdb pd vlogic vss sg13g2_inv_1                                       ; stdcell, drives only gates
 Xlsn1 on_hv pd vss vss sg13_hv_nmos w=2u l=0.45u                           ; 7x the pull-up strength at vlogic 1.14 V
 Xlsn2 off_hv pdb vss vss sg13_hv_nmos w=2u l=0.45u                         ; 7x the pull-up strength at vlogic 1.14 V
-Xlsp1 on_hv off_hv vdd vdd sg13_hv_pmos w=0.3u l=2u                        ; weak keeper, loses to the NMOS
 Xlsp2 off_hv on_hv vdd vdd sg13_hv_pmos w=0.3u l=2u                        ; weak keeper, loses to the NMOS
+* on_hv is driven from off_hv by an inverter on vdd. With only a keeper it rose too slowly
+* after en, and the starved HBTs stopped the wake-up transient.
+Xonp on_hv off_hv vdd vdd sg13_hv_pmos w=2u l=0.45u                        ; raises the iref switch gates within 1 ns
+Xonn on_hv off_hv vss vss sg13_hv_nmos w=1u l=0.45u                        ; holds on_hv low in pd with Xlsn1
 
 * reference mirror
 Xiswitch iref on_hv bias vss sg13_hv_nmos w=10u l=0.45u                    ; opens iref in pd, 30 mV drop at 100 uA
@@ -71,6 +74,10 @@ Xrlm rail latm vss rppd w=1u l=15.4u                                        ; 4 
 * LV switches because an HV gate at vlogic has too little overdrive. Their drains stay near 1.3 V.
 Xcktrack tracke clk latchtail vss sg13_lv_nmos w=4u l=0.13u                 ; 0.4 V overdrive at vlogic 1.14 V
 Xckhold holde clkb latchtail vss sg13_lv_nmos w=4u l=0.13u                  ; 0.4 V overdrive at vlogic 1.14 V
+* The emitter node of the pair whose switch is off would float, and the self-heated HBT
+* model fails near zero current, so each keeps about 1 uA.
+Xbleedt tracke bias vss vss sg13_hv_nmos w=0.3u l=1.5u                      ; 1 uA, 1:100 of the diode
+Xbleedh holde bias vss vss sg13_hv_nmos w=0.3u l=1.5u                       ; 1 uA, 1:100 of the diode
 Xlatchtail latchtail bias vss vss sg13_hv_nmos w=20u l=1u                   ; 100 uA, 1:1 with the diode
 
 * emitter followers
