@@ -18,6 +18,8 @@ DONE_EDGE = 12
 DATA_PERIOD = 1e-9
 PATTERN = [0, 1, 0, 1]
 PATTERNS = 2
+# bits for the pattern to reach the adder before the first window
+LEAD_BITS = 2
 SETTLED = 5e-3
 STEP_LIMIT = 200e-12
 TRIM_CLOCK = 4e-9
@@ -124,7 +126,7 @@ def main():
 
     # wake-up from cold rails, the data clock still until done
     start = data_start()
-    stop = start + PATTERNS * len(PATTERN) * DATA_PERIOD + 0.2e-9
+    stop = start + (LEAD_BITS + PATTERNS * len(PATTERN)) * DATA_PERIOD + 0.2e-9
     edges_at = [FIRST_CAL_EDGE + CAL_PERIOD * index for index in range(int((stop - FIRST_CAL_EDGE) / CAL_PERIOD) + 1)]
     session.reset()
     calibration_clock(session, edges_at, setting.vlogic)
@@ -143,16 +145,17 @@ def main():
     if finished > start - 0.2e-9:
         raise RuntimeError(f"done rose at {finished * 1e9:.1f} ns, after the data clock started at {start * 1e9:.1f} ns")
 
-    # level in data, in whole pattern periods, the first from the moment data starts
+    # level in data, in whole pattern periods once the pattern has reached the adder
     span = len(PATTERN) * DATA_PERIOD
-    errors, settled = [], start
+    first = start + LEAD_BITS * DATA_PERIOD
+    errors, settled = [], finished
     for arm, target in ((outp, target_p), (outn, target_n)):
-        means = [window_mean(times, arm, start + span * index, start + span * (index + 1)) for index in range(PATTERNS)]
+        means = [window_mean(times, arm, first + span * index, first + span * (index + 1)) for index in range(PATTERNS)]
         errors.append(abs(np.mean(means[1:]) - (setting.vcc - target / 1000)))
         away = [index for index, mean in enumerate(means) if abs(mean - means[-1]) > SETTLED]
         if away:
-            settled = max(settled, start + span * (away[-1] + 1))
-    if settled >= start + span * (PATTERNS - 1):
+            settled = max(settled, first + span * (away[-1] + 1))
+    if settled > first + span * (PATTERNS - 1) - span / 2:
         raise RuntimeError("an arm's level in data did not settle within 5 mV before the last pattern")
 
     phases = [(0, enabled), (enabled, finished), (finished, stop)]
