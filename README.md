@@ -116,29 +116,48 @@ M 0.5, with 10 ohm in series). Each block's 100 uA `iref` comes from a copy of a
 mirror on vdd. The mirror's own master branch stands for the reference generator
 outside the IP and has a rail of its own, so the supply currents count the seven
 copies that the channel draws and not the reference. `ref` reaches each comparator
-through 50 ohm at vcc less the target. Where the calibration logic is not in the bench
-(channel, headroom and the trim), the static 1.2 V controls (pd, hold, half and the mod
-and bias codes) come from ideal voltage sources, standing for register outputs. The
-wake-up and power-down benches run the synthesised logic on transistors instead.
+through 50 ohm at vcc less the target. Every static control (pd, hold, half and the mod
+and bias codes, where the calibration logic does not drive them) comes from a register
+level through a kit buffer (sg13g2_buf_1) on vlogic. The wake-up and power-down benches
+run the synthesised logic on transistors.
 
 The channel's operating point does not converge in ngspice (the kit's VBIC self-heating
 returns NaN at the first Newton step), so no bench asks for one. Each transient starts
 from rails ramped up from zero over 2 ns, and DC work is a staircase transient that holds
-each state for one segment and samples its end. The channel bench waits 22 ns for the
-blocks to bias up before the clock starts.
+each state for one segment and samples its end. The benches wait 22 ns for the blocks to
+bias up before the clock starts, and pull the precoder's output `yp` down with 100 uA
+until 18 ns, so its toggle flip-flop always starts in the same state.
 
-The headroom bench does not yet cover every HBT. It sweeps the predriver and output
-stage only, fed by a stand-in for the encoder's adder (its three levels below vdd through
-100 ohm a side), with all 32 bias codes of both arms at the trimmed mod code but only the
-code ends (0, 31 and the pairs 0/31 and 31/0) at the two neighbouring mod codes. The HBTs
-of the input buffer, precoder, encoder and comparators are not in the sweep; the coding
-core's own block bench saw Vce from 0.404 to 1.248 V at slow_cold. The signoff run named
-above gives the switch emitters 0.21 to 0.33 V at slow_cold, 0.30 to 0.44 V at slow_hot,
-0.32 to 0.45 V at typical and 0.36 to 0.50 V at fast_cold, so they leave the 0.27 to
-0.40 V window that the plan's headroom budget assumes at every corner.
+The command benches (channel, headroom, wake-up) load their deck once into ngspice's
+shared library (`sugrix/ngshared.py`) and run several transients on it. ngspice draws
+the mismatch of a sample when it reads the circuit, and `reset` keeps that draw, so the
+trim and the transient that uses its result see one chip. Between the transients the
+bench alters its sources. ngspice keeps only the first 200 numbers of an altered vector
+without a word, so long waveforms are written into the deck, and every alter is read
+back and compared.
 
-The mod code is chosen by one DC rule at each bench's own corner and mismatch sample
-(`sugrix.trim`): with `hold` high, Rbt is read from the held level at bias codes 0 and 31,
-Imod from the held level at each mod code, and the code whose 2 x Rbt x Imod is nearest
-1.6 V is taken. The channel, headroom and wake-up benches each run it and print
-`modcode`.
+The mod code is chosen by one DC rule on that loaded circuit (`sugrix.trim`): with `hold`
+high, Rbt is read from the held levels at bias codes 0 and 16 at mod code 8, Imod from
+the held level at each mod code with bias code 0, and the code whose 2 x Rbt x Imod is
+nearest 1.6 V is taken. The wake-up bench cannot set the bias codes, which `bias_cal`
+drives, so it holds the calibration clock still after `en` (codes 0 under `hold`) while
+the mod code steps, then gives seven clock edges, which bring `bias_cal` to its first
+trial, code 16 on both arms. Each bench prints `modcode`.
+
+The headroom bench runs the whole channel and takes Vce of every HBT of all six blocks.
+It holds every bias code of both arms, with `half` low and high, at the trimmed mod code,
+and the code ends (0, 31 and the pairs 0/31 and 31/0) at its two neighbours, in `hold`
+and in each of the three data states, with the data clock stopped low as in a wake-up.
+It reaches the data states by clocking a few bits in and stopping the clock, stops the
+clock once in its high phase for each state, and then sends 24 bits of PRBS7 at
+25 Gb/s with `half` high at the code pairs 0/31 and 31/0, taking every time point of
+those bursts. It prints the worst device and its state.
+
+The wake-up bench raises `en` with the data clock stopped and the calibration clock at
+100 MHz. `done` is taken at its first rise after `en`. The data clock starts 1 ns after
+the edge on which `done` rises and sends the pattern 0 1 0 1 at 1 GHz, which gives the
+encoder states 0, +1, 0 and -1, so the channel never rests in one outer state after the
+calibration. Each arm's level is the mean over whole pattern periods from two bits after
+the data starts, cal_error_mv is the worse arm's distance from its target in the second
+period, and cal_time_ns runs from `en` to the later of `done` and the arms' settling
+within 5 mV.

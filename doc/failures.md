@@ -138,3 +138,23 @@ transient that holds each state for one segment and samples its end.
 **Ramped start stopped at the end of the ramp.** With a 150 ps largest step the transient
 failed with 'timestep too small' at the ramp's corner in the predriver's input pair. A
 50 ps largest step and `itl4=100` fixed it.
+
+## Benches of the second cut
+
+**The headroom transient stopped at 32 ps.** The first headroom bench on the whole channel
+altered every register's waveform after the trim, and ngspice keeps only the first 200
+numbers of an altered vector without a warning, so most registers got a cut waveform and
+the transient failed with 'timestep too small' in the input buffer 32 ps after the start.
+A small deck showed the cut: 1,200 numbers altered, 200 read back. Long waveforms are now
+written into the deck, only short ones are altered, and every alter is read back and
+compared (`sugrix/ngshared.py`).
+
+**The headroom bench found the same outer state twice.** The state after the last burst
+was the first state again, because the segment that stops the clock in its high phase had
+a 0 on the data input and toggled the precoder. The data input is now a 1 whenever the
+clock stops high, and the bench fails unless the three held data states are +1, 0 and -1.
+
+**The wake-up level's first window held the pipeline's lead-in.** With data starting at
+`done`, the first pattern period held one bit that was not yet in the pattern, and its
+mean was 7 to 8 mV away from the next (typical, 420 mV, mismatch sample 1), which the
+bench took for an unsettled level. The windows now start two bits after the data.
