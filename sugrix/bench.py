@@ -86,11 +86,12 @@ def supplies():
                     "xeamp outp eamp vcc eam_arm", "xeamn outn eamn vcc eam_arm"]
 
 
-def registers(names):
+def registers(names, points=None):
     """Each control from a register: an ideal level through a kit buffer on vlogic, as a flip-flop's output stage."""
     lines = []
     for name in names:
-        lines += [f"v{name} {name}_register 0 pwl(0 0 1 0)", f"xbuffer_{name} {name} {name}_register vlogic 0 sg13g2_buf_1"]
+        waveform = " ".join(f"{value:.9g}" for value in (points or {}).get(name, [0, 0, 1, 0]))
+        lines += [f"v{name} {name}_register 0 pwl({waveform})", f"xbuffer_{name} {name} {name}_register vlogic 0 sg13g2_buf_1"]
     return lines
 
 
@@ -99,15 +100,19 @@ def control_levels(setting, mod, code_p, code_n, half=0, hold=1, pd=0):
     return {name: bit * setting.vlogic for name, bit in zip(CONTROLS, bits)}
 
 
-def schedule(session, starts, states, names=None, edge=CONTROL_EDGE):
+def steps(starts, states, name, edge=CONTROL_EDGE):
+    """PWL points of one register whose level states[k][name] holds from starts[k] on."""
+    points = [0.0, states[0][name]]
+    for moment, before, after in zip(starts[1:], states, states[1:]):
+        if after[name] != before[name]:
+            points += [moment, before[name], moment + edge, after[name]]
+    return points + [points[-2] + 1.0, points[-1]]
+
+
+def schedule(session, starts, states, names=None):
     """Alter the register sources so that states[k] holds from starts[k] on."""
     for name in names or states[0]:
-        points = [0.0, states[0][name]]
-        for moment, before, after in zip(starts[1:], states, states[1:]):
-            if after[name] != before[name]:
-                points += [moment, before[name], moment + edge, after[name]]
-        points += [points[-2] + 1.0, points[-1]]
-        session.command(f"alter @v{name}[pwl] = [ {' '.join(f'{value:.6g}' for value in points)} ]")
+        session.alter(f"v{name}", "pwl", steps(starts, states, name))
 
 
 def hold_steady(session, levels):
@@ -206,15 +211,15 @@ def clock_source(period, start):
 def run_clock(session, period, start):
     high, low = -0.15, -0.45
     width = period / 2 - 15e-12
-    session.command(f"alter @vclockp[pulse] = [ {low} {high} {start:.4e} 15p 15p {width:.4e} {period:.4e} ]")
-    session.command(f"alter @vclockn[pulse] = [ {high} {low} {start:.4e} 15p 15p {width:.4e} {period:.4e} ]")
+    session.alter("vclockp", "pulse", [low, high, start, 15e-12, 15e-12, width, period])
+    session.alter("vclockn", "pulse", [high, low, start, 15e-12, 15e-12, width, period])
 
 
 def stop_clock(session):
     """The data clock held low, as while the link idles or calibrates."""
     high, low = -0.15, -0.45
-    session.command(f"alter @vclockp[pulse] = [ {low} {low} 0 15p 15p 1n 2n ]")
-    session.command(f"alter @vclockn[pulse] = [ {high} {high} 0 15p 15p 1n 2n ]")
+    session.alter("vclockp", "pulse", [low, low, 0, 15e-12, 15e-12, 1e-9, 2e-9])
+    session.alter("vclockn", "pulse", [high, high, 0, 15e-12, 15e-12, 1e-9, 2e-9])
 
 
 def edges(start, period, levels, edge=15e-12, first=0):

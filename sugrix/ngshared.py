@@ -108,6 +108,22 @@ class Session:
         found = pointer.contents
         return np.ctypeslib.as_array(found.real, shape=(found.length,)).copy()
 
+    def alter(self, device, parameter, values):
+        """Give a source's vector parameter (pwl, pulse) new values, and read them back.
+
+        ngspice keeps only the first 200 numbers of an altered vector and says nothing,
+        so longer waveforms belong in the deck and a short alter is checked here.
+        """
+        if len(values) > 200:
+            raise SimulationError(f"{len(values)} numbers for @{device}[{parameter}]; ngspice keeps 200")
+        self.command(f"alter @{device}[{parameter}] = [ {' '.join(f'{value:.9g}' for value in values)} ]")
+        start = len(self.lines)
+        self.command(f"print @{device}[{parameter}]")
+        text = " ".join(re.sub(r"^std(?:out|err) ", "", line) for line in self.lines[start:])
+        found = [float(word) for word in re.findall(r"[-+]?\d+\.\d*e[-+]\d+", text.partition("=")[2])]
+        if len(found) != len(values) or not np.allclose(found, values, rtol=1e-6, atol=1e-15):
+            raise SimulationError(f"@{device}[{parameter}] reads back {len(found)} numbers, not the {len(values)} given")
+
     def reset(self):
         """Back to the circuit as read, its mismatch draw kept and every alter undone."""
         self.command("reset")

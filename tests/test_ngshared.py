@@ -56,3 +56,16 @@ def test_missing_vector_fails(tmp_path):
     """, tmp_path)
     assert done.returncode != 0
     assert "no vector v(nowhere)" in done.stderr
+
+
+def test_long_alter_is_refused_and_short_ones_read_back(tmp_path):
+    done = session(f"""
+        session.load({RC!r} .replace("pwl(0 0 1n 1)", "pulse(0 1 0 10p 10p 1n 2n)"))
+        session.alter("v1", "pulse", [0, 0.5, 0, 10e-12, 10e-12, 1e-9, 2e-9])
+        session.transient(10e-12, 0.5e-9, 10e-12)
+        print(np.interp(0.4e-9, session.vector("time"), session.vector("v(a)")))
+        session.alter("v1", "pulse", [0.0] * 201)
+    """, tmp_path)
+    assert done.returncode != 0
+    assert abs(float(done.stdout.split()[0]) - 0.5) < 1e-6
+    assert "ngspice keeps 200" in done.stderr
