@@ -1,0 +1,100 @@
+"""Coding core bench: PRBS7 at 25 Gb/s through input buffer, precoder and encoder, symbols at the adder output."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sugrix import bench, eye  # noqa: E402
+from sugrix.prbs import prbs7  # noqa: E402
+
+LEAD = 20
+JUDGED = 127
+TAIL = 4
+START = 2e-9
+
+# Wires between the blocks, about 100 um of Metal4 each from the layouts' positions
+BETWEEN = {"yp": "10f", "yn": "10f", "clkp": "15f", "clkn": "15f"}
+
+ADDER = ["xencoder.shiftyp", "xencoder.shiftyn", "xencoder.shiftdp", "xencoder.shiftdn"]
+
+
+def deck(setting, bits, period):
+    times, levels = bench.edges(START - period / 2, period, bits)
+    stop = START + len(bits) * period
+    high, low = -0.15, -0.45
+    lines = ["vvdd vdd 0 dc {vdd}", "vbench vbench 0 dc {vdd}", "vpd pd 0 dc 0",
+             "iref0 mirror 0 dc 100u",
+             "xmirror mirror mirror vbench vbench sg13_hv_pmos w=10u l=1u",
+             "xcopy0 iref0 mirror vdd vdd sg13_hv_pmos w=10u l=1u",
+             "xcopy1 iref1 mirror vdd vdd sg13_hv_pmos w=10u l=1u",
+             "xcopy2 iref2 mirror vdd vdd sg13_hv_pmos w=10u l=1u"]
+    lines += bench.differential_source("data", "dinp", "dinn", times, levels)
+    lines += [f"vclockp clockp_open vdd pulse({low} {high} {START:.4e} 15p 15p {period / 2 - 15e-12:.4e} {period:.4e})",
+              "rclockp clockp_open clkinp 50",
+              f"vclockn clockn_open vdd pulse({high} {low} {START:.4e} 15p 15p {period / 2 - 15e-12:.4e} {period:.4e})",
+              "rclockn clockn_open clkinn 50",
+              "cpaddp dinp 0 30f", "cpaddn dinn 0 30f", "cpadcp clkinp 0 30f", "cpadcn clkinn 0 30f"]
+    lines += ["xinbuf dinp dinn clkinp clkinn dp dn clkp clkn pd iref0 vdd 0 inbuf",
+              "xprecoder dp dn clkp clkn yp yn pd iref1 vdd 0 precoder",
+              "xencoder yp yn clkp clkn sp sn pd iref2 vdd 0 encoder"]
+    lines += [f"xbetween{net} {net} 0 cparasitic c={value}" for net, value in BETWEEN.items()]
+
+    # predriver input in place of the next block
+    lines += ["cloadp sp 0 30f", "cloadn sn 0 30f"]
+
+    # The divider would otherwise start from balance, so its state is set.
+    top, bottom = setting.vdd, setting.vdd - 0.3
+    lines += [f".ic v(yp)={top} v(yn)={bottom} v(xprecoder.masterp)={bottom} v(xprecoder.mastern)={top}"]
+    probes = " ".join(f"v({node})" for node in ["sp", "sn", *ADDER])
+    lines += [f".tran 0.5p {stop:.4e} 0 1p", f".save {probes}",
+              ".control", "run", "linearize", f"wrdata coding.txt {probes}", "quit", ".endc"]
+    return "\n".join(["* sugrix coding core", setting.header, setting.netlist, *lines, ".end", ""])
+
+
+def skews(times, first, second, start, period):
+    """Time of each crossing of the second adder input less that of the first, where both cross within a bit."""
+    def crossings(volts):
+        index = np.nonzero(np.diff(np.sign(volts)))[0]
+        index = index[times[index] > start]
+        return times[index] - volts[index] * (times[index + 1] - times[index]) / (volts[index + 1] - volts[index])
+
+    one, two = crossings(first), crossings(second)
+    found = []
+    for moment in one:
+        nearest = two[np.argmin(np.abs(two - moment))] if len(two) else np.inf
+        if abs(nearest - moment) < period / 2:
+            found.append(nearest - moment)
+    return np.array(found)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="coding core bench")
+    parser.add_argument("--corner", default="typical")
+    args = parser.parse_args()
+    setting = bench.Setting(args.corner)
+    period = 1e-9 / setting.parameter("gbps", 25)
+    bits = np.concatenate((prbs7(LEAD, 0x35), prbs7(JUDGED + TAIL)))
+
+    setting.run("coding", deck(setting, bits, period))
+    data = bench.read_columns(setting.folder / "coding" / "coding.txt")
+    times = data[:, 0]
+    sp, sn, shiftyp, shiftyn, shiftdp, shiftdn = (data[:, 2 * k + 1] for k in range(6))
+    result = eye.measure(times, sp - sn, bits, period, LEAD, START, JUDGED, 4 * period)
+    skew = skews(times, shiftyp - shiftyn, shiftdp - shiftdn, START + LEAD * period, period)
+
+    bench.figure("errors", result.errors)
+    bench.figure("bits", result.bits)
+    bench.figure("eye_upper_pct", result.upper_pct)
+    bench.figure("eye_lower_pct", result.lower_pct)
+    bench.figure("swing_mv", result.swing * 1e3)
+    bench.figure("latency_ps", result.delay * 1e12)
+    if len(skew):
+        bench.figure("adder_skew_ps", np.max(np.abs(skew)) * 1e12)
+        bench.figure("adder_skew_mean_ps", np.mean(skew) * 1e12)
+
+
+if __name__ == "__main__":
+    main()

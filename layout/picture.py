@@ -1,0 +1,17 @@
+# Run with: klayout -zz -r layout/picture.py -rd gds=GDS -rd png=PNG
+# Draws a layout with the kit's layer colours, for the documents.
+
+import os
+
+import pya
+
+properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(properties)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+view.save_image(png, 900, 900)
