@@ -47,7 +47,8 @@ def deck(setting, bits, period):
 
     # The divider would otherwise start from balance, so its state is set.
     top, bottom = setting.vdd, setting.vdd - 0.3
-    lines += [f".ic v(yp)={top} v(yn)={bottom} v(xprecoder.masterp)={bottom} v(xprecoder.mastern)={top}"]
+    lines += [f".ic v(yp)={top} v(yn)={bottom} v(xprecoder.masterp)={bottom} v(xprecoder.mastern)={top}",
+              f"+ v(xencoder.ap)={top} v(xencoder.an)={bottom} v(xencoder.delayp)={top} v(xencoder.delayn)={bottom}"]
     probes = " ".join(f"v({node})" for node in ["sp", "sn", *ADDER])
     lines += [f".tran 0.5p {stop:.4e} 0 1p", f".save {probes}",
               ".control", "run", "linearize", f"wrdata coding.txt {probes}", "quit", ".endc"]
@@ -73,8 +74,16 @@ def skews(times, first, second, start, period):
 def main():
     parser = argparse.ArgumentParser(description="coding core bench")
     parser.add_argument("--corner", default="typical")
+    parser.add_argument("--extracted", nargs="*", default=[], metavar="BLOCK",
+                        help="blocks simulated from build/extracted/BLOCK.spice, written by signoff extract")
     args = parser.parse_args()
     setting = bench.Setting(args.corner)
+    if args.extracted and not setting.under_signoff:
+        setting.netlist = "\n".join(bench.ROOT.joinpath(*(("build", "extracted", f"{name}.spice") if name in args.extracted
+                                                           else ("cells", f"{name}.spice"))).read_text()
+                                    for name in ["inbuf", "precoder", "encoder"])
+        setting.netlist += "\n" + "\n".join((bench.ROOT / "cells" / "wires" / f"{name}.spice").read_text()
+                                            for name in ["inbuf", "precoder", "encoder"] if name not in args.extracted)
     period = 1e-9 / setting.parameter("gbps", 25)
     bits = np.concatenate((prbs7(LEAD, 0x35), prbs7(JUDGED + TAIL)))
 

@@ -20,28 +20,31 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2
 # placement, one list a row from the bottom
 ROWS = {
     "precoder": [
-        ["xenup", "xendown", "xiswitch", "xidiode", "xioff", "xmcfp", "xmcfn", "xmgfp", "xmgfn",
-         "xmgtail", "xmmtail", "xmstail"],
-        ["xrcfp", "xqcfp", "xqcfn", "xrcfn", "xrgfp", "xqgfp", "xqgon", "xqgzero", "xqgone", "xqgoff",
-         "xqgcascode", "xqgfn", "xrgfn", "xrgp", "xrgn"],
-        ["xrmp", "xrmn", "xqmt", "xqmdp", "xqmhp", "xqmhn", "xqmdn", "xqmh",
-         "xqst", "xqsdp", "xqshp", "xqshn", "xqsdn", "xqsh", "xrsp", "xrsn"],
+        ["xenup", "xendown", "xiswitch", "xidiode", "xioff", "xmcfp", "xmgfp", "xmmtail", "xmgtail", "xmstail",
+         "xmgfn", "xmcfn"],
+        ["xrcfp", "xqcfp", "xrgfn", "xqgfn", "xrgn", "xqgzero", "xqgon", "xqgone", "xqgoff", "xqgcascode", "xrgp",
+         "xqgfp", "xrgfp", "xqcfn", "xrcfn"],
+        ["xrmp", "xrmn", "xqmt", "xqmhp", "xqmdp", "xqmdn", "xqmhn", "xqmh",
+         "xqst", "xqshp", "xqsdp", "xqsdn", "xqshn", "xqsh", "xrsp", "xrsn"],
     ],
     "encoder": [
-        ["xenup", "xendown", "xiswitch", "xidiode", "xioff", "xmheld", "xmcfp", "xmcfn", "xmgfp", "xmgfn",
-         "xmgtail", "xmatail", "xmbtail", "xmcascode"],
-        ["xma1t1", "xma2t1", "xma1t2", "xma2t2", "xma1t3", "xma2t3", "xma1t4", "xma2t4", "xma1t5", "xma2t5",
-         "xmfyp", "xmfdp", "xmfdn", "xmfyn"],
-        ["xrheld", "xrcfp", "xrcfn", "xrgfp", "xrgfn", "xrgp", "xrgn", "xrap", "xran", "xrbp", "xrbn",
-         "xrcascode", "xrfyp", "xrfdp", "xrfdn", "xrfyn"],
-        ["xqcfp", "xqcfn", "xqgfp", "xqgon", "xqgzero", "xqgone", "xqgoff", "xqgcascode", "xqgfn",
-         "xqat", "xqadp", "xqahp", "xqahn", "xqadn", "xqah"],
-        ["xqbt", "xqbdp", "xqbhp", "xqbhn", "xqbdn", "xqbh", "xqfyp", "xqfdp", "xqfdn", "xqfyn", "xrsp", "xrsn"],
+        ["xenup", "xendown", "xiswitch", "xidiode", "xioff", "xmheld", "xmcfp", "xmgfp", "xmatail", "xmgtail",
+         "xmbtail", "xmgfn", "xmcfn", "xmcascode"],
+        ["xmfyp", "xmfdp", "xma1t1", "xma2t1", "xma1t2", "xma2t2", "xma1t3", "xma2t3", "xma1t4", "xma2t4",
+         "xma1t5", "xma2t5", "xmfdn", "xmfyn"],
+        ["xrcfp", "xqcfp", "xrgfn", "xqgfn", "xrgn", "xqgzero", "xqgon", "xqgone", "xqgoff", "xqgcascode", "xrgp",
+         "xqgfp", "xrgfp", "xqcfn", "xrcfn", "xrheld"],
+        ["xrap", "xran", "xqat", "xqahp", "xqadp", "xqadn", "xqahn", "xqah",
+         "xqbt", "xqbhp", "xqbdp", "xqbdn", "xqbhn", "xqbh", "xrbp", "xrbn"],
+        ["xrfyp", "xrfdp", "xqfyp", "xqfdp", "xqcascodep", "xrsp", "xrcascode", "xrsn", "xqcascoden", "xqfdn", "xqfyn",
+         "xrfdn", "xrfyn"],
         ["xqa1p1", "xqa1n1", "xqa2p1", "xqa2n1", "xqa1p2", "xqa1n2", "xqa2p2", "xqa2n2", "xqa1p3", "xqa1n3",
          "xqa2n3", "xqa2p3", "xqa1n4", "xqa1p4", "xqa2n4", "xqa2p4", "xqa1n5", "xqa1p5", "xqa2n5", "xqa2p5"],
-        ["xqcascodep", "xqcascoden"],
     ],
 }
+
+# Extra Metal4 run on a net's track, in um, where one path must match another's wiring
+LOADS = {"precoder": {}, "encoder": {}}
 
 LAYER = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "metal1": (8, 0), "metal2": (10, 0),
@@ -63,6 +66,7 @@ POWER_TRACK = 1.0
 POWER_STUB = 0.4
 COLUMN = 0.75
 DEVICE_GAP = 1.2
+NPN_GAP = 0.0
 ROW_GAP = 1.0
 
 
@@ -270,12 +274,15 @@ def draw(name):
     # devices and their pins, row by row
     rows, y = [], 0.0
     for row in ROWS[name]:
-        pins, x, height = [], 0.0, 0.0
+        pins, x, height, previous = [], 0.0, 0.0, None
         ptap_y = y
         y_devices = y + 0.78 + 1.2
         for instance in row:
             nodes, model, values = instances[instance]
             for device, roles in device_of(library, kit, model, values):
+                if previous is not None:
+                    x += NPN_GAP if model == previous == "npn13g2" else DEVICE_GAP
+                previous = model
                 x0, y0, x1, y1 = device.box()
                 turned = model == "rppd" and values["w"] < 2
                 if turned:
@@ -288,8 +295,9 @@ def draw(name):
                         if turned:
                             px, py = -py, px
                         pins.append((origin[0] + px, origin[1] + py, level, node))
-                x += x1 - x0 + DEVICE_GAP
+                x += x1 - x0
                 height = max(height, y1 - y0)
+        x += DEVICE_GAP
         ptap(top, -1.0, x, ptap_y)
         pins += [(-0.5, ptap_y + 0.39, 1, "vss"), (x - 0.5, ptap_y + 0.39, 1, "vss")]
         columns = sorted(pins)
@@ -338,9 +346,10 @@ def draw(name):
                 via_stack(top, slot, track, 4, 5)
             pieces = [(track, min(x0, slot), max(x1, slot)) for track, x0, x1 in pieces]
         spans[net] = pieces
-        for track, x0, x1 in pieces:
+        for index, (track, x0, x1) in enumerate(pieces):
             width = POWER_TRACK if net in POWER else TRACK
-            box(top, "metal4", x0 - 0.25, track - width / 2, x1 + 0.25, track + width / 2)
+            extra = LOADS[name].get(net, 0) if index == 0 else 0
+            box(top, "metal4", x0 - 0.25, track - width / 2, x1 + 0.25 + extra, track + width / 2)
 
     # port labels on their Metal4 tracks
     for port in ports:
