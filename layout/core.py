@@ -24,7 +24,7 @@ ROWS = {
          "xmgfn", "xmcfn"],
         ["xrcfp", "xqcfp", "xrgfn", "xqgfn", "xrgn", "xqgzero", "xqgon", "xqgone", "xqgoff", "xqgcascode", "xrgp",
          "xqgfp", "xrgfp", "xqcfn", "xrcfn"],
-        ["xrmp", "xrmn", "xqmt", "xqmhp", "xqmdp", "xqmdn", "xqmhn", "xqmh",
+        ["xrmp", "xrmn", "xqmh", "xqmhp", "xqmdp", "xqmdn", "xqmhn", "xqmt",
          "xqst", "xqshp", "xqsdp", "xqsdn", "xqshn", "xqsh", "xrsp", "xrsn"],
     ],
     "encoder": [
@@ -34,10 +34,10 @@ ROWS = {
          "xma1t5", "xma2t5", "xmfdn", "xmfyn"],
         ["xrcfp", "xqcfp", "xrgfn", "xqgfn", "xrgn", "xqgzero", "xqgon", "xqgone", "xqgoff", "xqgcascode", "xrgp",
          "xqgfp", "xrgfp", "xqcfn", "xrcfn", "xrheld"],
-        ["xrap", "xran", "xqat", "xqahp", "xqadp", "xqadn", "xqahn", "xqah",
+        ["xrap", "xran", "xqah", "xqahp", "xqadp", "xqadn", "xqahn", "xqat",
          "xqbt", "xqbhp", "xqbdp", "xqbdn", "xqbhn", "xqbh", "xrbp", "xrbn"],
-        ["xrfyp", "xrfdp", "xqfyp", "xqfdp", "xqcascodep", "xrsp", "xrcascode", "xrsn", "xqcascoden", "xqfdn", "xqfyn",
-         "xrfdn", "xrfyn"],
+        ["xrfyp", "xqfyp", "xqfyn", "xrfyn", "xrsp", "xqcascodep", "xrcascode", "xqcascoden", "xrsn",
+         "xrfdp", "xqfdp", "xqfdn", "xrfdn"],
         ["xqa1p1", "xqa1n1", "xqa2p1", "xqa2n1", "xqa1p2", "xqa1n2", "xqa2p2", "xqa2n2", "xqa1p3", "xqa1n3",
          "xqa2n3", "xqa2p3", "xqa1n4", "xqa1p4", "xqa2n4", "xqa2p4", "xqa1n5", "xqa1p5", "xqa2n5", "xqa2p5"],
     ],
@@ -58,7 +58,7 @@ GRID = 0.005
 # routing
 STUB = 0.3
 TRACK = 0.3
-TRACK_PITCH = 0.7
+TRACK_PITCH = 1.2
 SPINE = 0.4
 SPINE_PITCH = 0.9
 POWER = ("vdd", "vss")
