@@ -1,6 +1,7 @@
 """Coding core bench: PRBS7 at 25 Gb/s through input buffer, precoder and encoder, symbols at the adder output."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -49,10 +50,16 @@ def deck(setting, bits, period):
     top, bottom = setting.vdd, setting.vdd - 0.3
     lines += [f".ic v(yp)={top} v(yn)={bottom} v(xprecoder.masterp)={bottom} v(xprecoder.mastern)={top}",
               f"+ v(xencoder.ap)={top} v(xencoder.an)={bottom} v(xencoder.delayp)={top} v(xencoder.delayn)={bottom}"]
-    probes = " ".join(f"v({node})" for node in ["sp", "sn", *ADDER])
+    probes = " ".join(f"v({node})" for node in ["sp", "sn", *adder_nodes(setting)])
     lines += [f".tran 0.5p {stop:.4e} 0 1p", f".save {probes}",
               ".control", "run", "linearize", f"wrdata coding.txt {probes}", "quit", ".endc"]
     return "\n".join(["* sugrix coding core", setting.header, setting.netlist, *lines, ".end", ""])
+
+
+def adder_nodes(setting):
+    """The adder's inputs, where the encoder's netlist names them (a faulty layout may not)."""
+    names = [node.split(".")[1] for node in ADDER]
+    return ADDER if all(re.search(rf"\b{name}\b", setting.netlist) for name in names) else []
 
 
 def skews(times, first, second, start, period):
@@ -76,8 +83,9 @@ def main():
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--extracted", nargs="*", default=[], metavar="BLOCK",
                         help="blocks simulated from build/extracted/BLOCK.spice, written by signoff extract")
+    parser.add_argument("--folder", help="run folder (default build/runs/bench/CORNER)")
     args = parser.parse_args()
-    setting = bench.Setting(args.corner)
+    setting = bench.Setting(args.corner, args.folder)
     if args.extracted and not setting.under_signoff:
         setting.netlist = "\n".join(bench.ROOT.joinpath(*(("build", "extracted", f"{name}.spice") if name in args.extracted
                                                            else ("cells", f"{name}.spice"))).read_text()
@@ -90,9 +98,11 @@ def main():
     setting.run("coding", deck(setting, bits, period))
     data = bench.read_columns(setting.folder / "coding" / "coding.txt")
     times = data[:, 0]
-    sp, sn, shiftyp, shiftyn, shiftdp, shiftdn = (data[:, 2 * k + 1] for k in range(6))
-    result = eye.measure(times, sp - sn, bits, period, LEAD, START, JUDGED, 4 * period)
-    skew = skews(times, shiftyp - shiftyn, shiftdp - shiftdn, START + LEAD * period, period)
+    columns = [data[:, 2 * k + 1] for k in range(data.shape[1] // 2)]
+    result = eye.measure(times, columns[0] - columns[1], bits, period, LEAD, START, JUDGED, 4 * period)
+    skew = []
+    if len(columns) == 6:
+        skew = skews(times, columns[2] - columns[3], columns[4] - columns[5], START + LEAD * period, period)
 
     bench.figure("errors", result.errors)
     bench.figure("bits", result.bits)
