@@ -98,10 +98,8 @@ def contacts(cell, x0, y0, x1, y1, size=0.16, space=0.18):
 
 def via_stack(cell, x, y, bottom, top):
     """Vias from metal bottom up to metal top at one point, each with its landing pads."""
-    cuts = {1: ("via1", 0.19), 2: ("via2", 0.19), 3: ("via3", 0.19), 4: ("via4", 0.19)}
     for level in range(bottom, top):
-        name, size = cuts[level]
-        square(cell, name, x, y, size)
+        square(cell, f"via{level}", x, y, 0.19)
         for metal in (level, level + 1):
             # Metal4 pads keep to the track's width, so two vias on one track leave no notch.
             across = TRACK if metal == 4 else 0.4
