@@ -19,6 +19,7 @@ START = 2e-9
 # Wires between the blocks, about 100 um of Metal4 each from the layouts' positions
 BETWEEN = {"yp": "10f", "yn": "10f", "clkp": "15f", "clkn": "15f"}
 
+BLOCKS = ["inbuf", "precoder", "encoder"]
 ADDER = ["xencoder.shiftyp", "xencoder.shiftyn", "xencoder.shiftdp", "xencoder.shiftdn"]
 
 
@@ -56,6 +57,18 @@ def deck(setting, bits, period):
     return "\n".join(["* sugrix coding core", setting.header, setting.netlist, *lines, ".end", ""])
 
 
+def netlist(setting, extracted):
+    """The three blocks. A configuration of one drawn block hands over that block alone, so the
+    others come from cells/, and by hand a block can come from its extracted netlist."""
+    text = setting.netlist if setting.under_signoff else ""
+    for name in BLOCKS:
+        if re.search(rf"(?im)^\.subckt\s+{name}\s", text):
+            continue
+        files = [("build", "extracted")] if name in extracted else [("cells",), ("cells", "wires")]
+        text += "\n" + "\n".join(bench.ROOT.joinpath(*folder, f"{name}.spice").read_text() for folder in files)
+    return text
+
+
 def adder_nodes(setting):
     """The adder's inputs, where the encoder's netlist names them (a faulty layout may not)."""
     names = [node.split(".")[1] for node in ADDER]
@@ -86,12 +99,8 @@ def main():
     parser.add_argument("--folder", help="run folder (default build/runs/bench/CORNER)")
     args = parser.parse_args()
     setting = bench.Setting(args.corner, args.folder)
-    if args.extracted and not setting.under_signoff:
-        setting.netlist = "\n".join(bench.ROOT.joinpath(*(("build", "extracted", f"{name}.spice") if name in args.extracted
-                                                           else ("cells", f"{name}.spice"))).read_text()
-                                    for name in ["inbuf", "precoder", "encoder"])
-        setting.netlist += "\n" + "\n".join((bench.ROOT / "cells" / "wires" / f"{name}.spice").read_text()
-                                            for name in ["inbuf", "precoder", "encoder"] if name not in args.extracted)
+
+    setting.netlist = netlist(setting, args.extracted)
     period = 1e-9 / setting.parameter("gbps", 25)
     bits = np.concatenate((prbs7(LEAD, 0x35), prbs7(JUDGED + TAIL)))
 
