@@ -63,8 +63,8 @@ SPINE = 0.4
 SPINE_PITCH = 0.9
 POWER = ("vdd", "vss")
 POWER_TRACK = 1.0
-POWER_STUB = 0.4
-COLUMN = 0.75
+POWER_STUB = 1.0
+SPACE = 0.25
 DEVICE_GAP = 1.2
 NPN_GAP = 0.0
 ROW_GAP = 1.0
@@ -96,14 +96,17 @@ def contacts(cell, x0, y0, x1, y1, size=0.16, space=0.18):
             box(cell, "cont", x, y, x + size, y + size)
 
 
-def via_stack(cell, x, y, bottom, top):
-    """Vias from metal bottom up to metal top at one point, each with its landing pads."""
+def via_stack(cell, x, y, bottom, top, cuts=1):
+    """Vias from metal bottom up to metal top at one point, each with its landing pads.
+    Supply drops take two cuts side by side, for the tail currents."""
+    half = 0.2 + 0.205 * (cuts - 1)
     for level in range(bottom, top):
-        square(cell, f"via{level}", x, y, 0.19)
+        for cut in range(cuts):
+            square(cell, f"via{level}", x + 0.41 * (cut - (cuts - 1) / 2), y, 0.19)
         for metal in (level, level + 1):
             # Metal4 pads keep to the track's width, so two vias on one track leave no notch.
-            across = TRACK if metal == 4 else 0.4
-            box(cell, f"metal{metal}", x - 0.2, y - across / 2, x + 0.2, y + across / 2)
+            across = TRACK if metal == 4 and cuts == 1 else 0.4
+            box(cell, f"metal{metal}", x - half, y - across / 2, x + half, y + across / 2)
 
 
 # netlist
@@ -170,31 +173,27 @@ def mos(library, model, w, l, ng=1):
     for k, x in enumerate(strips):
         contacts(cell, x - 0.08, 0.07, x + 0.08, finger - 0.07)
         if k % 2 == 0:
-            box(cell, "metal1", x - 0.08, -0.65, x + 0.08, finger - 0.02)
+            box(cell, "metal1", x - 0.08, -0.85, x + 0.08, finger - 0.02)
         else:
             box(cell, "metal1", x - 0.08, 0.02, x + 0.08, finger + 1.2)
     box(cell, "metal1", drains[0] - 0.08, finger + 0.9, drains[-1] + 0.08, finger + 1.2)
-    pins = {"d": (drains[0], finger + 1.05, 1), "g": (-0.7, finger + 0.43, 1), "s": (sources[-1], -0.5, 1)}
-    if len(sources) == 1:
-        # A single finger's source pin would sit too near its drain, so the bar runs on past the drain.
-        pins["s"] = (length + 0.7, -0.5, 1)
-        box(cell, "metal1", sources[0] - 0.08, -0.65, length + 0.9, -0.35)
-    else:
-        box(cell, "metal1", sources[0] - 0.08, -0.65, sources[-1] + 0.08, -0.35)
+    # The source bar runs on past the last drain, so that a supply drop there clears the drain's.
+    box(cell, "metal1", sources[0] - 0.08, -0.85, length + 1.1, -0.35)
+    pins = {"d": (drains[0], finger + 1.05, 1), "g": (-0.7, finger + 0.43, 1), "s": (length + 0.85, -0.6, 1)}
 
     # thick oxide, and the well with its tap for a PMOS
     right = length + 0.4
     if "pmos" in model:
         tap = max(finger, 1.0)
         box(cell, "psd", -0.18, -0.4, length + 0.18, finger + 0.4)
-        box(cell, "activ", length + 1.2, 0, length + 2.2, tap)
-        contacts(cell, length + 1.2, 0.07, length + 2.2, tap - 0.07)
-        box(cell, "metal1", length + 1.25, 0.02, length + 2.15, tap - 0.02)
-        box(cell, "nwell", -1.4, -0.7, length + 2.9, max(finger + 1.0, tap + 0.7))
-        pins["b"] = (length + 1.7, tap / 2, 1)
-        right = length + 2.9
+        box(cell, "activ", length + 1.7, 0, length + 2.7, tap)
+        contacts(cell, length + 1.7, 0.07, length + 2.7, tap - 0.07)
+        box(cell, "metal1", length + 1.75, 0.02, length + 2.65, tap - 0.02)
+        box(cell, "nwell", -1.4, -1.0, length + 3.4, max(finger + 1.0, tap + 0.7))
+        pins["b"] = (length + 2.2, tap / 2, 1)
+        right = length + 3.4
     if "_hv_" in model:
-        box(cell, "thickox", -1.4, -0.7, right, max(finger + 1.0, 1.7))
+        box(cell, "thickox", -1.4, -1.0, right, max(finger + 1.0, 1.7))
     library[name] = Device(cell, pins)
     return library[name]
 
@@ -245,11 +244,17 @@ def device_of(library, kit, model, values):
     if model == "rppd":
         return [(rppd(library, values["w"], values["l"]), ("a", "b"))]
     if model == "npn13g2":
+        # The kit's GDS holds the single-emitter cell only, so Nx emitters are Nx cells in parallel.
         return [(npn(library, kit), ("c", "b", "e"))] * int(values.get("nx", 1))
     raise ValueError(f"no drawing for {model}")
 
 
 # wiring
+def drop_width(net):
+    """Width of a net's drop on Metal3, its pads included."""
+    return POWER_STUB if net in POWER else 0.4
+
+
 def ptap(cell, x0, x1, y):
     box(cell, "activ", x0, y, x1, y + 0.78)
     box(cell, "psd", x0 - 0.03, y - 0.03, x1 + 0.03, y + 0.81)
@@ -296,11 +301,11 @@ def draw(name):
                 x += x1 - x0
                 height = max(height, y1 - y0)
         x += DEVICE_GAP
-        ptap(top, -1.0, x, ptap_y)
-        pins += [(-0.5, ptap_y + 0.39, 1, "vss"), (x - 0.5, ptap_y + 0.39, 1, "vss")]
+        ptap(top, -1.8, x + 0.8, ptap_y)
+        pins += [(-1.3, ptap_y + 0.39, 1, "vss"), (x + 0.3, ptap_y + 0.39, 1, "vss")]
         columns = sorted(pins)
         for left, right in zip(columns, columns[1:]):
-            if right[0] - left[0] < COLUMN:
+            if right[0] - left[0] < (drop_width(left[3]) + drop_width(right[3])) / 2 + SPACE:
                 raise SystemExit(f"{name}: pins at {left[:2]} and {right[:2]} are too close for two stubs")
         channel = y_devices + height + ROW_GAP
         nets = sorted({pin[3] for pin in pins}, key=lambda net: (net not in POWER, net))
@@ -316,10 +321,11 @@ def draw(name):
     reach = {}
     for pins, tracks, _ in rows:
         for px, py, level, net in pins:
-            via_stack(top, px, py, level, 3)
+            cuts = 2 if net in POWER else 1
+            via_stack(top, px, py, level, 3, cuts)
             width = POWER_STUB if net in POWER else STUB
             box(top, "metal3", px - width / 2, py, px + width / 2, tracks[net] + 0.15)
-            via_stack(top, px, tracks[net], 3, 4)
+            via_stack(top, px, tracks[net], 3, 4, cuts)
             reach.setdefault((net, tracks[net]), []).append(px)
 
     # spines for nets in more than one channel
@@ -341,7 +347,7 @@ def draw(name):
             tracks_y = [track for track, _, _ in pieces]
             box(top, "metal5", slot - width / 2, min(tracks_y) - 0.2, slot + width / 2, max(tracks_y) + 0.2)
             for track in tracks_y:
-                via_stack(top, slot, track, 4, 5)
+                via_stack(top, slot, track, 4, 5, 2 if net in POWER else 1)
             pieces = [(track, min(x0, slot), max(x1, slot)) for track, x0, x1 in pieces]
         spans[net] = pieces
         for index, (track, x0, x1) in enumerate(pieces):
