@@ -51,6 +51,7 @@ LAYER = {
     "psd": (14, 0), "via1": (19, 0), "salblock": (28, 0), "via2": (29, 0), "metal3": (30, 0),
     "nwell": (31, 0), "substrate": (40, 0), "thickox": (44, 0), "via3": (49, 0), "metal4": (50, 0),
     "heatres": (52, 0), "via4": (66, 0), "metal5": (67, 0), "extblock": (111, 0), "polyres": (128, 0),
+    "mim": (36, 0), "topvia1": (125, 0), "topmetal1": (126, 0), "vmim": (129, 0),
 }
 LABEL = 25
 GRID = 0.005
@@ -65,6 +66,7 @@ POWER = ("vdd", "vss")
 POWER_TRACK = 1.0
 POWER_STUB = 1.0
 SPACE = 0.25
+LONGEST_BODY = 15.0
 DEVICE_GAP = 1.2
 NPN_GAP = 0.0
 ROW_GAP = 1.0
@@ -96,7 +98,7 @@ def contacts(cell, x0, y0, x1, y1, size=0.16, space=0.18):
             box(cell, "cont", x, y, x + size, y + size)
 
 
-def via_stack(cell, x, y, bottom, top, cuts=1):
+def via_stack(cell, x, y, bottom, top, cuts=1, track=False):
     """Vias from metal bottom up to metal top at one point, each with its landing pads.
     Supply drops take two cuts side by side, for the tail currents."""
     half = 0.2 + 0.205 * (cuts - 1)
@@ -105,7 +107,7 @@ def via_stack(cell, x, y, bottom, top, cuts=1):
             square(cell, f"via{level}", x + 0.41 * (cut - (cuts - 1) / 2), y, 0.19)
         for metal in (level, level + 1):
             # Metal4 pads keep to the track's width, so two vias on one track leave no notch.
-            across = TRACK if metal == 4 and cuts == 1 else 0.4
+            across = TRACK if metal == 4 and cuts == 1 and track else 0.4
             box(cell, f"metal{metal}", x - half, y - across / 2, x + half, y + across / 2)
 
 
@@ -139,10 +141,11 @@ def subcircuit(name):
 
 # devices
 class Device:
-    """A drawn device: its cell and the pins of its terminals, in the cell's own um."""
+    """A drawn device: its cell and the pins of its terminals, in the cell's own um. A plate
+    is the box of a Metal5 plate, which no spine may cross."""
 
-    def __init__(self, cell, pins):
-        self.cell, self.pins = cell, pins
+    def __init__(self, cell, pins, plate=None):
+        self.cell, self.pins, self.plate = cell, pins, plate
 
     def box(self):
         (x0, y0), (x1, y1) = self.cell.bounding_box()
@@ -225,6 +228,30 @@ def rppd(library, w, l):
     return library[name]
 
 
+def cmim(library, w, l):
+    """A MIM capacitor: Metal5 bottom plate with a tab, TopMetal1 top plate led out to a Metal5 island."""
+    name = f"cmim_w{w:g}_l{l:g}".replace(".", "p")
+    if name in library:
+        return library[name]
+    cell = gdstk.Cell(name)
+    box(cell, "mim", 0, 0, w, l)
+    box(cell, "metal5", -0.6, -0.6, w + 0.6, l + 0.6)
+    box(cell, "metal5", -1.7, 0, -0.6, 1.0)
+    box(cell, "topmetal1", 0.345, 0.345, w - 0.345, l - 0.345)
+    across, up = (int((size - 2 * 0.765 - 0.42) // 1.26) + 1 for size in (w, l))
+    left, bottom = ((size - (count - 1) * 1.26 - 0.42) / 2 for size, count in ((w, across), (l, up)))
+    for i in range(across):
+        for j in range(up):
+            box(cell, "vmim", left + i * 1.26, bottom + j * 1.26, left + i * 1.26 + 0.42, bottom + j * 1.26 + 0.42)
+    middle = l / 2
+    box(cell, "topmetal1", w - 1.0, middle - 0.82, w + 2.9, middle + 0.82)
+    box(cell, "topvia1", w + 1.9, middle - 0.21, w + 2.32, middle + 0.21)
+    box(cell, "metal5", w + 1.6, middle - 0.5, w + 2.6, middle + 0.5)
+    pins = {"t": (w + 2.11, middle, 5), "b": (-1.15, 0.5, 5)}
+    library[name] = Device(cell, pins, plate=(-1.7, -0.6, w + 2.6, l + 0.6))
+    return library[name]
+
+
 def npn(library, kit):
     """The kit's npn13G2, base and collector brought out sideways on Metal1."""
     if "npn" in library:
@@ -238,14 +265,22 @@ def npn(library, kit):
     return library["npn"]
 
 
-def device_of(library, kit, model, values):
+def device_of(library, kit, instance, model, values, nodes):
+    """The drawn pieces of one instance: (device, {pin: net}, turned) each."""
     if model.startswith("sg13_"):
-        return [(mos(library, model, values["w"], values["l"], values.get("ng", 1)), ("d", "g", "s", "b"))]
+        drawn = mos(library, model, values["w"], values["l"], values.get("ng", 1))
+        return [(drawn, dict(zip("dgsb", nodes)), False)]
     if model == "rppd":
-        return [(rppd(library, values["w"], values["l"]), ("a", "b"))]
+        # A long body is cut into pieces in series, which LVS joins again, to keep rows low.
+        count = math.ceil(values["l"] / LONGEST_BODY)
+        drawn = rppd(library, values["w"], values["l"] / count)
+        ends = [nodes[0], *(f"{instance}.{k}" for k in range(1, count)), nodes[1]]
+        return [(drawn, {"a": ends[k], "b": ends[k + 1]}, count == 1 and values["w"] < 2) for k in range(count)]
     if model == "npn13g2":
         # The kit's GDS holds the single-emitter cell only, so Nx emitters are Nx cells in parallel.
-        return [(npn(library, kit), ("c", "b", "e"))] * int(values.get("nx", 1))
+        return [(npn(library, kit), dict(zip("cbe", nodes)), False)] * int(values.get("nx", 1))
+    if model == "cap_cmim":
+        return [(cmim(library, values["w"], values["l"]), dict(zip("tb", nodes)), False)]
     raise ValueError(f"no drawing for {model}")
 
 
@@ -275,29 +310,31 @@ def draw(name):
         raise SystemExit(f"{name}: no place for {', '.join(sorted(missing))}")
 
     # devices and their pins, row by row
-    rows, y = [], 0.0
+    rows, y, plates = [], 0.0, []
     for row in ROWS[name]:
         pins, x, height, previous = [], 0.0, 0.0, None
         ptap_y = y
         y_devices = y + 0.78 + 1.2
         for instance in row:
             nodes, model, values = instances[instance]
-            for device, roles in device_of(library, kit, model, values):
+            for device, connections, turned in device_of(library, kit, instance, model, values, nodes):
                 if previous is not None:
                     x += NPN_GAP if model == previous == "npn13g2" else DEVICE_GAP
                 previous = model
                 x0, y0, x1, y1 = device.box()
-                turned = model == "rppd" and values["w"] < 2
                 if turned:
                     x0, y0, x1, y1 = -y1, x0, -y0, x1
                 origin = (snap(x - x0), snap(y_devices - y0))
                 top.add(gdstk.Reference(device.cell, origin, rotation=math.pi / 2 if turned else 0))
-                for role, node in zip(roles, nodes):
+                for role, node in connections.items():
                     if role in device.pins:
                         px, py, level = device.pins[role]
                         if turned:
                             px, py = -py, px
                         pins.append((origin[0] + px, origin[1] + py, level, node))
+                if device.plate:
+                    x0p, y0p, x1p, y1p = device.plate
+                    plates.append((origin[0] + x0p, origin[1] + y0p, origin[0] + x1p, origin[1] + y1p))
                 x += x1 - x0
                 height = max(height, y1 - y0)
         x += DEVICE_GAP
@@ -322,10 +359,10 @@ def draw(name):
     for pins, tracks, _ in rows:
         for px, py, level, net in pins:
             cuts = 2 if net in POWER else 1
-            via_stack(top, px, py, level, 3, cuts)
+            via_stack(top, px, py, min(level, 3), max(level, 3), cuts)
             width = POWER_STUB if net in POWER else STUB
             box(top, "metal3", px - width / 2, py, px + width / 2, tracks[net] + 0.15)
-            via_stack(top, px, tracks[net], 3, 4, cuts)
+            via_stack(top, px, tracks[net], 3, 4, cuts, track=True)
             reach.setdefault((net, tracks[net]), []).append(px)
 
     # spines for nets in more than one channel
@@ -337,9 +374,11 @@ def draw(name):
         pieces = spans[net]
         if len(pieces) > 1:
             centre = sum(x0 + x1 for _, x0, x1 in pieces) / (2 * len(pieces))
+            low, high = min(track for track, _, _ in pieces), max(track for track, _, _ in pieces)
             slot = snap(round(centre / SPINE_PITCH) * SPINE_PITCH)
             step = 0
-            while any(abs(slot - other) < SPINE_PITCH - 0.01 for other in used):
+            while (any(abs(slot - other) < SPINE_PITCH - 0.01 for other in used)
+                   or any(x0 - 1.0 < slot < x1 + 1.0 and low < y1 and y0 < high for x0, y0, x1, y1 in plates)):
                 step += 1
                 slot = snap(round(centre / SPINE_PITCH + (step + 1) // 2 * (1 if step % 2 else -1)) * SPINE_PITCH)
             used.append(slot)
@@ -347,7 +386,7 @@ def draw(name):
             tracks_y = [track for track, _, _ in pieces]
             box(top, "metal5", slot - width / 2, min(tracks_y) - 0.2, slot + width / 2, max(tracks_y) + 0.2)
             for track in tracks_y:
-                via_stack(top, slot, track, 4, 5, 2 if net in POWER else 1)
+                via_stack(top, slot, track, 4, 5, 2 if net in POWER else 1, track=True)
             pieces = [(track, min(x0, slot), max(x1, slot)) for track, x0, x1 in pieces]
         spans[net] = pieces
         for index, (track, x0, x1) in enumerate(pieces):
