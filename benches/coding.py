@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sugrix import bench, eye  # noqa: E402
+from sugrix import bench, eye, spice  # noqa: E402
 from sugrix.prbs import prbs7  # noqa: E402
 
 LEAD = 20
@@ -104,8 +104,8 @@ def main():
     period = 1e-9 / setting.parameter("gbps", 25)
     bits = np.concatenate((prbs7(LEAD, 0x35), prbs7(JUDGED + TAIL)))
 
-    setting.run("coding", deck(setting, bits, period))
-    data = bench.read_columns(setting.folder / "coding" / "coding.txt")
+    spice.run(deck(setting, bits, period), setting.folder / "coding")
+    data = np.loadtxt(setting.folder / "coding" / "coding.txt", ndmin=2)
     times = data[:, 0]
     columns = [data[:, 2 * k + 1] for k in range(data.shape[1] // 2)]
     result = eye.measure(times, columns[0] - columns[1], bits, period, LEAD, START, JUDGED, 4 * period)
