@@ -43,9 +43,6 @@ ROWS = {
     ],
 }
 
-# Extra Metal4 run on a net's track, in um, where one path must match another's wiring
-LOADS = {"precoder": {}, "encoder": {}}
-
 LAYER = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "metal1": (8, 0), "metal2": (10, 0),
     "psd": (14, 0), "via1": (19, 0), "salblock": (28, 0), "via2": (29, 0), "metal3": (30, 0),
@@ -389,10 +386,9 @@ def draw(name):
                 via_stack(top, slot, track, 4, 5, 2 if net in POWER else 1, track=True)
             pieces = [(track, min(x0, slot), max(x1, slot)) for track, x0, x1 in pieces]
         spans[net] = pieces
-        for index, (track, x0, x1) in enumerate(pieces):
+        for track, x0, x1 in pieces:
             width = POWER_TRACK if net in POWER else TRACK
-            extra = LOADS[name].get(net, 0) if index == 0 else 0
-            box(top, "metal4", x0 - 0.25, track - width / 2, x1 + 0.25 + extra, track + width / 2)
+            box(top, "metal4", x0 - 0.25, track - width / 2, x1 + 0.25, track + width / 2)
 
     # port labels on their Metal4 tracks
     for port in ports:
