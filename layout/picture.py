@@ -1,5 +1,4 @@
-# Run with: klayout -zz -r layout/picture.py -rd gds=GDS -rd png=PNG
-# Draws a layout with the kit's layer colours, for the documents.
+# Layout picture in the kit's colours: klayout -zz -r layout/picture.py -rd gds=GDS -rd png=PNG
 
 import os
 
