@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: all logic packages sizing sim blocks crossed mismatch-slow-hot test clean
+.PHONY: all logic layout pictures packages sizing sim blocks crossed mismatch-slow-hot test clean
 
-all: logic
+all: logic layout
 
 logic: build/bias_cal.spice
 
@@ -16,7 +16,15 @@ build/bias_cal.spice: rtl/bias_cal.sv rtl/synth.tcl rtl/spice_netlist.py
 	$(PYTHON) rtl/spice_netlist.py build/bias_cal.json $@
 
 packages:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib gdstk
+
+layout: build/layout/precoder.gds build/layout/encoder.gds
+
+build/layout/precoder.gds build/layout/encoder.gds &: layout/core.py cells/precoder.spice cells/encoder.spice cells/wires/precoder.spice cells/wires/encoder.spice | packages
+	$(PYTHON) layout/core.py --out build/layout
+
+pictures: layout
+	for block in precoder encoder; do klayout -zz -r layout/picture.py -rd gds=build/layout/$$block.gds -rd png=doc/layout_$$block.png || exit 1; done
 
 sizing:
 	$(PYTHON) sizing/npn13g2.py --corner $(CORNER)
@@ -53,7 +61,7 @@ mismatch-slow-hot: logic packages
 
 JOBS ?= 4
 
-test: logic packages
+test: logic layout packages
 	$(PYTHON) -m pytest -q
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
