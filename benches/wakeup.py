@@ -34,7 +34,7 @@ def logic_netlist():
 
 
 def data_start():
-    return FIRST_CAL_EDGE + (DONE_EDGE - 1) * CAL_PERIOD + 1e-9
+    return FIRST_CAL_EDGE + (DONE_EDGE - 1) * CAL_PERIOD + 2e-9
 
 
 def deck(setting, target_p, target_n):

@@ -189,7 +189,7 @@ circuits.
      - cal_error was read 4 to 12 ns into data after 39 ns in one outer state, so it
        carried a thermal tail of about 12 mV.
      - Inflates cal_error.
-     - Data starts 1 ns after ``done``, so the channel never rests in an outer state,
+     - Data starts 2 ns after ``done``, so the channel never rests long in an outer state,
        and the level is the mean over whole periods of the +1, 0, 0, -1 pattern.
      - ``wakeup`` at every corner (rows cal_error, cal_error_mismatch).
    * - B4

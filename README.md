@@ -154,7 +154,7 @@ clock once in its high phase for each state, and then sends 24 bits of PRBS7 at
 those bursts. It prints the worst device and its state.
 
 The wake-up bench raises `en` with the data clock stopped and the calibration clock at
-100 MHz. `done` is taken at its first rise after `en`. The data clock starts 1 ns after
+100 MHz. `done` is taken at its first rise after `en`. The data clock starts 2 ns after
 the edge on which `done` rises and sends the pattern 0 1 0 1 at 1 GHz, which gives the
 encoder states 0, +1, 0 and -1, so the channel never rests in one outer state after the
 calibration. Each arm's level is the mean over whole pattern periods from two bits after

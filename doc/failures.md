@@ -158,3 +158,13 @@ clock stops high, and the bench fails unless the three held data states are +1, 
 `done`, the first pattern period held one bit that was not yet in the pattern, and its
 mean was 7 to 8 mV away from the next (typical, 420 mV, mismatch sample 1), which the
 bench took for an unsettled level. The windows now start two bits after the data.
+
+**The wake-up transient stopped in the comparator at fast_cold, 420 mV.** With the data
+clock starting 1 ns after the edge that raises `done`, the transient stopped at its second
+data clock edge with 'The temperature limiting function received NaN' and 'timestep too
+small' in the 10 uA follower `xefm` of arm n's comparator, whose bias was normal at that
+moment (2.18 V base, 1.38 V emitter). A 50 uA follower stopped at the same edge, and so did
+a start 3 ns after the edge, while a start 2 ns after it ran through (13.3 mV). The stop
+is the kit's self-heating model failing in a Newton iteration, not a circuit state we can
+see, so the bench keeps the 2 ns start and the follower stays at 10 uA. A wake-up run that
+stops is a failed run, and the row then stands open.
