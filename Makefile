@@ -63,9 +63,8 @@ JOBS ?= 4
 
 test: logic layout packages
 	$(PYTHON) -m pytest -q
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
