@@ -2,7 +2,7 @@
 
 This plan changes the output stage so that the switch emitters carry little charge from
 state to state, the middle symbol settles within the bit, and every HBT keeps its
-headroom at all corners and at the two crossed corners of the first cut's review. It is
+headroom at all corners and at the two crossed corners of the review of the first cut. It is
 a change of architecture and must be reviewed before it is built. Nothing of it is in
 the cells yet.
 
@@ -32,7 +32,8 @@ things around it.
    takes back the first cut's 1.746 V at slow_cold and the 80 mV added by item 3.
 
 The input and output followers of the predriver also go from five to ten instances a
-side (Nx=1, 0.5 mA each), as the mismatch of the middle state requires (see below).
+side (Nx=1, at 0.1 mA and 0.5 mA each), because the kit draws HBT mismatch per instance
+and the middle state needs the smaller offset (see below).
 
 At code 0 the half-step cell of each arm stays off. A static NOR of the arm's five bias
 bits, gated with `half`, drives the half-step switches, so the search and `half` work as
@@ -123,17 +124,18 @@ generator is reset so that the cascode and switch share the 1.20 V above the emi
 | switch pair, idle arm | 1.04 (code 31) | 1.54 |
 | cascode-base followers xqbp, xqbn | 1.16 | 0.86 |
 | lifting diode xqlift, cascode diode xqcd | Vbe | Vbe |
-| gate line follower xqline | vlogic - nref, unchanged | unchanged |
+| gate line follower xqline | vlogic - nref, within 30 mV of today | within 30 mV of today |
 | cascode-gate follower xqcf | today's value less 0.2 (700 ohm collector resistor) | about 1.47 at the high-rail crossing (was 1.667) |
 | reference diode and its collector diode | Vbe | Vbe |
 | reference follower | 0.86 | 1.28 |
 | predriver input followers | 0.95 to 1.25 | 1.0 to 1.3 |
-| predriver data and hold pairs | today's minimum less 0.37 | today's maximum plus 0.08 less 0.45 |
+| predriver data and hold pairs | today's minimum less 0.37 | today's maximum less 0.37 |
 | predriver output followers | 1.05 | 1.23 (0.94 at slow_cold) |
 | rail shunt HBT (1.65 Vbe) | 1.39 | 1.52 (slow_cold) |
 
 The idle arm at fast_cold has outp at 3.46 V and the tail at 0.39 V, so the two stacked
-HBTs share 3.08 V. At slow_cold the lowest arm has 1.18 V above a 0.51 V emitter. At
+HBTs share 3.08 V. At slow_cold the idle arm's pair shares 2.70 V and the lowest arm has
+1.18 V above a 0.51 V emitter. At
 slow_hot the two HBTs of the lowest arm keep 0.5 V each up to mod code 15 (1.00 V
 together) and 0.55 V each up to code 9, so the headroom does not rest on the trim
 landing at code 3. The cascode-gate follower takes a 700 ohm collector resistor instead
@@ -189,7 +191,8 @@ The middle level stood 74 mV above centre (arm p at 62 % of its span, arm n at 5
 from the late exit magnified by the gain near balance. Both shrink with this plan, and
 what remains is mismatch and the predriver's linearity. With ten instances a side
 in the switch pair and the followers and half the gain, the middle state's sigma falls
-from about 12 mV per arm to about 5 mV, against 40 mV (5 % of the spacing).
+from about 12 mV per arm to about 5 mV. Three sigma of the difference is then about
+21 mV, against 40 mV (5 % of the spacing).
 
 ## Held level
 
@@ -224,14 +227,15 @@ slow_hot falls from 14 to 10 mV.
 
 The channel stays near 270 mW against 650 mW. In power-down, the reference's PMOS diode
 and the lift sources are switched off like the other mirrors, and the new LV devices add
-under 2 uA of leakage at 100 C, so the channel stays under its measured 162 uA plus that.
+under 2 uA of leakage at 100 C. The first cut measured up to 162 uA at 100 C, so the
+channel stays near 164 uA against 200 uA.
 
 ## Figures behind this plan
 
 | Figure | Source |
 |---|---|
 | Rbt, rppd and Vbe at each corner and crossing | operating point of single kit devices (rsil 20/141.7 um, rppd 1/5.9 um, npn13G2 Nx=1 at 0.1, 1 and 2 mA), schematic |
-| emitter levels, gain, ripple, held error, floor, C8 to C10 | the first cut's review, schematic with estimated wire loads |
+| emitter levels, gain, ripple, held error, floor, cases C8 to C10 | review of the first cut, schematic with estimated wire loads |
 | every other value | hand calculation from the two rows above |
 | prototype at typical | drive bench, schematic, see below |
 
