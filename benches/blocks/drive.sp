@@ -202,5 +202,6 @@ echo
 print delay_ps level_plus_v level_zero_v level_minus_v swing_vpp rise_ps settle_ps
 print held_level_v held_offset_mv emitter_v idd_ma icc_ma power_mw
 wrdata drive.txt eam out v(drvp) v(drvn)
+quit
 .endc
 .end

@@ -193,5 +193,6 @@ while k < 96
 end
 echo
 print vce_min_v vce_max_v worst_low_state worst_high_state emitter_min_v emitter_max_v modcode
+quit
 .endc
 .end
