@@ -97,7 +97,9 @@ emitter less RE x Imod in the outer state, and less 84 mV plus RE x Imod/2 in th
 state (84 mV is the first cut's measured outer-to-middle drop at typical). The idle
 arm's off switch sits at the tail. Each corner's value comes from the first cut's
 measured 0.407 V, the 80 mV lift, and 0.556 times the corner's Vbe difference from
-typical (the multiplier less the two Vbe of the drive path).
+typical (the multiplier less the two Vbe of the drive path). The same rule gives 0.30 V
+middle and 0.42 V hold for the first cut at slow_hot, where its DC sweep measured the
+tail between 0.298 and 0.435 V.
 
 | Corner | On emitter | Tail, outer | Tail, middle | Tail, hold | Limits |
 |---|---|---|---|---|---|
@@ -122,16 +124,21 @@ generator is reset so that the cascode and switch share the 1.20 V above the emi
 | switch pair, loaded arm | 0.60 | |
 | output cascodes, idle arm | 1.04 (code 31) | 1.54 |
 | switch pair, idle arm | 1.04 (code 31) | 1.54 |
-| cascode-base followers xqbp, xqbn | 1.16 | 0.86 |
-| lifting diode xqlift, cascode diode xqcd | Vbe | Vbe |
-| gate line follower xqline | vlogic - nref, within 30 mV of today | within 30 mV of today |
-| cascode-gate follower xqcf | today's value less 0.2 (700 ohm collector resistor) | about 1.47 at the high-rail crossing (was 1.667) |
+| cascode-base followers xqbp, xqbn | 0.76 to 1.20 (first cut), set again by the generator | 0.86 |
+| lifting diode xqlift, cascode diode xqcd | 0.76, 0.75 | Vbe |
+| gate line follower xqline | 0.68 | within 30 mV of the first cut |
+| cascode-gate follower xqcf | 0.76 (0.96 less 0.2 V across a 700 ohm collector resistor) | about 1.47 at the high-rail crossing (was 1.667) |
 | reference diode and its collector diode | Vbe | Vbe |
 | reference follower | 0.86 | 1.28 |
-| predriver input followers | 0.95 to 1.25 | 1.0 to 1.3 |
-| predriver data and hold pairs | today's minimum less 0.37 | today's maximum less 0.37 |
-| predriver output followers | 1.05 | 1.23 (0.94 at slow_cold) |
-| rail shunt HBT (1.65 Vbe) | 1.39 | 1.52 (slow_cold) |
+| predriver input followers | 0.76 to 1.14, unchanged | 1.0 to 1.3 |
+| predriver data pair | 0.61 (0.985 less 0.37) | 1.38 at slow_cold (1.746 less 0.37) |
+| predriver hold pair | 0.59 (0.962 less 0.37) | below the data pair |
+| predriver output followers | 1.06 (1.14 less 0.08) | 1.23 (0.94 at slow_cold) |
+| rail shunt HBT (1.65 Vbe) | 1.34 (1.26 plus 0.08) | 1.52 (slow_cold) |
+
+The slow_hot column's first-cut figures come from a DC sweep of every predriver and
+output-stage HBT at slow_hot (trimmed mod code 1, all 32 codes, both `half` levels, the
+four states), with the plan's changes added by hand.
 
 The idle arm at fast_cold has outp at 3.46 V and the tail at 0.39 V, so the two stacked
 HBTs share 3.08 V. At slow_cold the idle arm's pair shares 2.70 V and the lowest arm has
@@ -141,10 +148,8 @@ together) and 0.55 V each up to code 9, so the headroom does not rest on the tri
 landing at code 3. The cascode-gate follower takes a 700 ohm collector resistor instead
 of 500 ohm, which we check at slow_hot where its Vce is lowest.
 
-The predriver's data pair is the one row without a figure yet. Its highest Vce was
-1.746 V at slow_cold in data, and the lift takes 0.37 V net off it, so we expect about
-1.38 V. The same net change applies to its lowest Vce at slow_hot, which must
-therefore be at least 0.87 V today. That figure comes from the per-device sweep below.
+The predriver's data pair had 1.746 V at slow_cold in data, and the lift takes 0.37 V
+net off it. Its lowest Vce at slow_hot was 0.985 V in hold, so it keeps 0.61 V there.
 
 ## Swing and trim
 
