@@ -179,25 +179,48 @@ at typical, and its Rbt readout becomes a relative figure.
 
 ## Middle level and ripple
 
-In the first cut the exit from an outer state into the middle took 21 ps because the
-tail fell 84 mV on about 2 pF, discharged only by the DAC. With the cascode the tail
-carries about 0.4 pF (one cascode drain, twenty emitters and their resistors) and falls
-about 43 mV (typical, Imod 16.2 mA). That is 17 fC against about 170 fC, so the tail
-settles in about 1 ps instead of about 10 ps. Both capacitances are estimated from
-device widths.
+We ran the drive bench (predriver and output stage into the bond wires and EAM arms,
+symbols from a linear bench source with 15 ps edges) at typical in schematic on the
+first cut and on a prototype. The prototype had ten degenerated switch instances a side,
+the mod DAC behind an LV cascode and the rail raised by about 0.15 V. A script read the
+bench's EAM waveform at the sampling phase that best opens the eye.
 
-Ripple in runs of middle symbols is the predriver's ripple times the switch pair's gain
-near balance. The first cut measured 0.09 Vpp at the predriver and 0.21 to 0.26 Vpp at
-the EAM. Halving the gain brings that to 0.11 to 0.13 Vpp against a limit of 0.12 Vpp
-(15 % of the 0.8 V spacing). The limit is only met with margin once the adder's glitch
-is also cut, which the encoder's latch B alignment does.
+| Figure | First cut | Prototype |
+|---|---|---|
+| exit from +1 into 0, 20 to 80 % | 21.3 ps | 21.3 ps |
+| entry from 0 into +1 or -1, 20 to 80 % | 7.1 to 8.8 ps | 14.3 to 14.8 ps |
+| tail in data | not saved | 0.378 to 0.417 V |
+| spread of the middle samples at the sampling phase | 180 mV | 137 mV |
+| middle level less the midpoint of the outer levels | -9.0 mV | -4.2 mV |
+| peak-to-peak over the inner bit of a run of three middles | 15.6 mV | 13.0 mV |
+| power, predriver and output stage | 171 mW | 172 mW |
 
-The middle level stood 74 mV above centre (arm p at 62 % of its span, arm n at 53 %),
-from the late exit magnified by the gain near balance. Both shrink with this plan, and
-what remains is mismatch and the predriver's linearity. With ten instances a side
-in the switch pair and the followers and half the gain, the middle state's sigma falls
-from about 12 mV per arm to about 5 mV. Three sigma of the difference is then about
-21 mV, against 40 mV (5 % of the spacing).
+The prototype's cascode gate was set by hand, and its DAC gave about 21 % less current
+than intended at each code, so its trim landed at mod code 12. Its timing is fair to
+compare, its levels less so.
+
+Two things follow. First, the tail is not what makes the exit late. In both circuits the
+drive reaches balance about 10 ps after the source's edge ends, and the pads then settle
+with a time constant near 16 ps. The prototype's tail settles within 10 ps and moves
+39 mV instead of 84 mV, yet its exit is unchanged. The slow edges are exactly those in
+which an arm turns on from cut-off (exits into the middle and full steps), so the first
+build step is a drive-bench run that saves xp, xn, vbp and vbn through an exit. Until
+that run names the cause, this plan does not claim that the middle symbol settles
+within the bit. Degeneration also slowed the entries from about 8 to 14.5 ps at the
+present drive of 0.27 V, which a larger drive would recover at the cost of more tail
+movement.
+
+Second, with a clean symbol source the middle sits within 9 mV of centre and its ripple
+is 2 % of the spacing. The channel's 74 mV offset and 0.21 to 0.26 Vpp of ripple
+therefore come from the adder's glitch (latch B switching 1.5 ps before y) magnified by
+the switch pair's gain near balance. Halving that gain brings the ripple to 0.11 to
+0.13 Vpp against 0.12 Vpp (15 % of the 0.8 V spacing) and the offset to about 37 mV
+against 40 mV (5 %). Both limits are met with margin only once the encoder aligns
+latch B.
+
+With ten instances a side in the switch pair and the followers and half the gain, the
+middle state's mismatch sigma falls from about 12 mV per arm to about 5 mV. Three sigma
+of the difference is then about 21 mV.
 
 ## Held level
 
@@ -242,7 +265,8 @@ channel stays near 164 uA against 200 uA.
 | Rbt, rppd and Vbe at each corner and crossing | operating point of single kit devices (rsil 20/141.7 um, rppd 1/5.9 um, npn13G2 Nx=1 at 0.1, 1 and 2 mA), schematic |
 | emitter levels, gain, ripple, held error, floor, cases C8 to C10 | review of the first cut, schematic with estimated wire loads |
 | every other value | hand calculation from the two rows above |
-| prototype at typical | drive bench, schematic, see below |
+| first cut's Vce at slow_hot, device by device | DC sweep of the headroom bench's states, schematic |
+| exits, entries, middle level and ripple, power | drive bench at typical, first cut and prototype, schematic |
 
 ## Risks and open points
 
@@ -254,6 +278,8 @@ channel stays near 164 uA against 200 uA.
 - The rppd lift at the data pair's bases adds a MIM capacitor and a PMOS drain to a fast
   node. If its edge cost is too high, the fallback is a lower multiplier with a smaller
   lift.
-- The middle-symbol ripple meets its limit only with the encoder's alignment of latch B.
+- The late exit into the middle is not explained yet, and nothing in this plan is shown
+  to fix it. The middle level and ripple meet their limits only with the encoder's
+  alignment of latch B.
 - The DC trim's constants and the cascode replica's standing cells change with the bias
   DAC, so the trim, the headroom sweep and the wake-up bench must be rerun together.
