@@ -1,10 +1,11 @@
 # Output stage and predriver, second cut
 
-This plan changes the output stage so that the switch emitters carry little charge from
-state to state, the middle symbol settles within the bit, and every HBT keeps its
-headroom at all corners and at the two crossed corners of the review of the first cut. It is
-a change of architecture and must be reviewed before it is built. Nothing of it is in
-the cells yet.
+This plan changes the output stage so that every HBT keeps its headroom at all corners
+and at the two crossed corners of the review of the first cut, the switch pair's gain
+and offset near balance are halved, and the held level matches the data. It is a change
+of architecture and must be reviewed before it is built. Nothing of it is in the cells
+yet, and one of its aims, a middle symbol that settles within the bit, still rests on a
+cause that has to be traced first (see "Middle level and ripple").
 
 ## The design
 
@@ -182,7 +183,8 @@ at typical, and its Rbt readout becomes a relative figure.
 We ran the drive bench (predriver and output stage into the bond wires and EAM arms,
 symbols from a linear bench source with 15 ps edges) at typical in schematic on the
 first cut and on a prototype. The prototype had ten degenerated switch instances a side,
-the mod DAC behind an LV cascode and the rail raised by about 0.15 V. A script read the
+the mod DAC behind an LV cascode and the rail raised (0.494 V on the emitters in hold
+against 0.443 V). A script read the
 bench's EAM waveform at the sampling phase that best opens the eye.
 
 | Figure | First cut | Prototype |
