@@ -36,13 +36,14 @@ The input and output followers of the predriver also go from five to ten instanc
 side (Nx=1, at 0.1 mA and 0.5 mA each), because the kit draws HBT mismatch per instance
 and the middle state needs the smaller offset (see below).
 
-At code 0 the half-step cell of each arm stays off. A static NOR of the arm's five bias
-bits, gated with `half`, drives the half-step switches, so the search and `half` work as
-before at every other code.
+At code 0 the half-step cell of each arm stays off. A static gate on vlogic passes
+`half` to the arm's half-step switches, in the DAC and in its replica, only while one of
+the arm's five bias bits is set, so the search and `half` work as before at every other
+code.
 
-The reference follows the emitter-degenerated, cascoded driver of "A Low Power 2x28 Gb/s
+Item 2 follows the emitter-degenerated, cascoded driver of "A Low Power 2x28 Gb/s
 Electroabsorption Modulator Driver Array with On-chip Duobinary Encoding", Section 3.3.
-Its degeneration serves linearity there and the tail's stillness and offset here.
+Its degeneration serves linearity there and the switch pair's gain and offset here.
 
 ### Ports
 
@@ -62,9 +63,9 @@ current and the mod DAC's range change, so the DC trim needs new constants (see
 
 The follower runs at the diode's current density at typical. Over the corners its
 current moves between 0.79 and 1.14 mA while the diode's stays at 100 uA, so the Vbe
-error is at most 32 mV x ln 1.26 at 100 C, about 7 mV, or 1.5 % of Vx. The reference is driven
-by iref and has no loop, so it needs no stability row and no start-up circuit. A pd
-switch pulls the PMOS diode to vcc like the existing mirrors.
+error is at most 32 mV x ln 1.26 at 100 C, about 7 mV, or 1.5 % of Vx. The reference
+is driven by iref and has no loop, so it needs no stability row and no start-up
+circuit. A pd switch pulls the PMOS diode to vcc like the existing mirrors.
 
 The first cut's crossed corner with fast MOS and hot passives (C9) read a DAC step 25 %
 high. That was not traced. The PMOS doubling mirror is the first suspect, because its
