@@ -144,14 +144,15 @@ four states), with the plan's changes added by hand.
 
 The idle arm at fast_cold has outp at 3.46 V and the tail at 0.39 V, so the two stacked
 HBTs share 3.08 V. At slow_cold the idle arm's pair shares 2.70 V and the lowest arm has
-1.18 V above a 0.51 V emitter. At
-slow_hot the two HBTs of the lowest arm keep 0.5 V each up to mod code 15 (1.00 V
-together) and 0.55 V each up to code 9, so the headroom does not rest on the trim
-landing at code 3. The cascode-gate follower takes a 700 ohm collector resistor instead
+1.18 V above a 0.51 V emitter. At slow_hot the two HBTs of the lowest arm keep 0.5 V
+each up to mod code 15 (1.00 V together) and 0.55 V each up to code 9, so the headroom
+does not rest on the trim landing at code 3. The cascode-gate follower takes a 700 ohm collector resistor instead
 of 500 ohm, which we check at slow_hot where its Vce is lowest.
 
 The predriver's data pair had 1.746 V at slow_cold in data, and the lift takes 0.37 V
 net off it. Its lowest Vce at slow_hot was 0.985 V in hold, so it keeps 0.61 V there.
+In data it reached 53 mV more than in DC at slow_cold, so the lowest value in data may
+sit about that much lower, which still leaves 0.55 V.
 
 ## Swing and trim
 
@@ -185,8 +186,8 @@ We ran the drive bench (predriver and output stage into the bond wires and EAM a
 symbols from a linear bench source with 15 ps edges) at typical in schematic on the
 first cut and on a prototype. The prototype had ten degenerated switch instances a side,
 the mod DAC behind an LV cascode and the rail raised (0.494 V on the emitters in hold
-against 0.443 V). A script read the
-bench's EAM waveform at the sampling phase that best opens the eye.
+against 0.443 V). A script read the bench's EAM waveform at the sampling phase that
+best opens the eye.
 
 | Figure | First cut | Prototype |
 |---|---|---|
