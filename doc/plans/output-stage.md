@@ -4,12 +4,12 @@ This plan changes the output stage so that every HBT keeps its headroom at all c
 and at the two crossed corners of the review of the first cut, the switch pair's gain
 and offset near balance are halved, and the held level matches the data. It is a change
 of architecture and must be reviewed before it is built. Nothing of it is in the cells
-yet, and one of its aims, a middle symbol that settles within the bit, still rests on a
-cause that has to be traced first (see "Middle level and ripple").
+yet, and one of its aims, a middle symbol that settles within the bit, rests on a cause
+found in one run and a fix not yet simulated (see "Middle level and ripple").
 
 ## The design
 
-We keep the cascoded current switch with 50 ohm rsil back-termination and change four
+We keep the cascoded current switch with 50 ohm rsil back-termination and change five
 things around it.
 
 1. The DAC currents track the back-termination. A new reference in the output stage
@@ -31,6 +31,9 @@ things around it.
    1.5 kohm of rppd, bypassed by a MIM capacitor so the lift passes the edges. The hold
    pair's base gets the same lift, and the follower loads are resized to keep 1 mA. This
    takes back the first cut's 1.746 V at slow_cold and the 80 mV added by item 3.
+5. The cascode bases are held harder. Each gets about 2 pF of MIM instead of 8 x 8 um,
+   and its generator follower is sunk by 2 mA instead of 0.4 mA (see "Middle level and
+   ripple").
 
 The input and output followers of the predriver also go from five to ten instances a
 side (Nx=1, at 0.1 mA and 0.5 mA each), because the kit draws HBT mismatch per instance
@@ -206,13 +209,29 @@ compare, its levels less so.
 Two things follow. First, the tail is not what makes the exit late. In both circuits the
 drive reaches balance about 10 ps after the source's edge ends, and the pads then settle
 with a time constant near 16 ps. The prototype's tail settles within 10 ps and moves
-39 mV instead of 84 mV, yet its exit is unchanged. The slow edges are exactly those in
-which an arm turns on from cut-off (exits into the middle and full steps), so the first
-build step is a drive-bench run that saves xp, xn, vbp and vbn through an exit. Until
-that run names the cause, this plan does not claim that the middle symbol settles
-within the bit. Degeneration also slowed the entries from about 8 to 14.5 ps at the
-present drive of 0.27 V, which a larger drive would recover at the cost of more tail
-movement.
+39 mV instead of 84 mV, yet its exit is unchanged. A third run of the first cut saved
+the inner nodes through the exit from +1 into 0.
+
+| Node, exit from +1 into 0 | Step | 20 ps after the drive balances |
+|---|---|---|
+| cascode base of the arm turning on | -23 mV | still -22 mV |
+| cascode base of the arm turning down | +39 mV | still +27 mV |
+| switch collectors xp, xn | -63 mV, +81 mV | settled |
+| pad of the arm turning on | falls about 11 mV/ps | 0.26 V of its 0.4 V step |
+| pad of the arm turning down | | within 5 mV |
+
+The arm that turns on is the slow one. Its cascodes' base charge (about 6 fC for an 8 mA
+step across twelve emitters) lands on the 8 x 8 um MIM capacitor of the cascode-base
+node, which a follower sunk by 0.4 mA restores only slowly, and the switch collector
+follows it down. We therefore add a fifth change: about 2 pF of MIM on each cascode
+base and 2 mA in each generator follower, so the base moves by a few mV. This is the
+likely cause, not a proven one. The build starts with that change on the drive bench.
+It must also run the exit at bias code 0, where the turning-on cascode starts from the
+standing current alone. If the 0.05 mA standing current makes that exit slower, the
+keep-alive moves off the back-termination (an HV PMOS from vcc into the output feeding
+an equal sink at the switch collector) instead of being raised. Degeneration also
+slowed the entries from about 8 to 14.5 ps at the present drive of 0.27 V, which a
+larger drive would recover at the cost of more tail movement.
 
 Second, with a clean symbol source the middle sits within 9 mV of centre and its ripple
 is 2 % of the spacing. The channel's 74 mV offset and 0.21 to 0.26 Vpp of ripple
@@ -254,10 +273,10 @@ slow_hot falls from 14 to 10 mV.
 
 | Block | Change | Current at typical, mid code |
 |---|---|---|
-| outstage, vcc | Imod 16.2 mA, bias 2 x 6.2 mA, new reference 1.1 mA, cascode line 0.1 mA | about 35 mA, 116 mW |
+| outstage, vcc | Imod 16.2 mA, bias 2 x 6.2 mA, new reference 1.1 mA, cascode line 0.1 mA, generator followers 2 x 1.6 mA more | about 38 mA, 125 mW |
 | predriver, vdd | lift sources 3 x 0.3 mA | about 25 mA, 62 mW |
 
-The channel stays near 270 mW against 650 mW. In power-down, the reference's PMOS diode
+The channel stays near 280 mW against 650 mW. The drive bench measured 171 mW for the first cut's predriver and output stage at typical. In power-down, the reference's PMOS diode
 and the lift sources are switched off like the other mirrors, and the new LV devices add
 under 2 uA of leakage at 100 C. The first cut measured up to 162 uA at 100 C, so the
 channel stays near 164 uA against 200 uA.
@@ -270,7 +289,7 @@ channel stays near 164 uA against 200 uA.
 | emitter levels, gain, ripple, held error, floor, cases C8 to C10 | review of the first cut, schematic with estimated wire loads |
 | every other value | hand calculation from the two rows above |
 | first cut's Vce at slow_hot, device by device | DC sweep of the headroom bench's states, schematic |
-| exits, entries, middle level and ripple, power | drive bench at typical, first cut and prototype, schematic |
+| exits, entries, middle level and ripple, power, inner nodes at an exit | drive bench at typical, first cut and prototype, schematic |
 
 ## Risks and open points
 
@@ -282,8 +301,8 @@ channel stays near 164 uA against 200 uA.
 - The rppd lift at the data pair's bases adds a MIM capacitor and a PMOS drain to a fast
   node. If its edge cost is too high, the fallback is a lower multiplier with a smaller
   lift.
-- The late exit into the middle is not explained yet, and nothing in this plan is shown
-  to fix it. The middle level and ripple meet their limits only with the encoder's
-  alignment of latch B.
+- The late exit into the middle is traced to the cascode bases only by one run, and the
+  fix is not simulated. The middle level and ripple meet their limits only with the
+  encoder's alignment of latch B.
 - The DC trim's constants and the cascode replica's standing cells change with the bias
   DAC, so the trim, the headroom sweep and the wake-up bench must be rerun together.
