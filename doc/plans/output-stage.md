@@ -217,10 +217,10 @@ the inner nodes through the exit from +1 into 0.
 | cascode base of the arm turning on | -23 mV | still -22 mV |
 | cascode base of the arm turning down | +39 mV | still +27 mV |
 | switch collectors xp, xn | -63 mV, +81 mV | settled |
-| pad of the arm turning on | falls about 11 mV/ps | 0.26 V of its 0.4 V step |
+| pad of the arm turning on | falls about 11 mV/ps | 0.28 V of its 0.4 V step |
 | pad of the arm turning down | | within 5 mV |
 
-The arm that turns on is the slow one. Its cascodes' base charge (about 6 fC for an 8 mA
+The arm that turns on is the slow one. Its cascodes' base charge (about 6 fC, estimated, for an 8 mA
 step across twelve emitters) lands on the 8 x 8 um MIM capacitor of the cascode-base
 node, which a follower sunk by 0.4 mA restores only slowly, and the switch collector
 follows it down. We therefore add a fifth change: about 2 pF of MIM on each cascode
