@@ -220,17 +220,17 @@ the inner nodes through the exit from +1 into 0.
 | pad of the arm turning on | falls about 11 mV/ps | 0.28 V of its 0.4 V step |
 | pad of the arm turning down | | within 5 mV |
 
-The arm that turns on is the slow one. Its cascodes' base charge (about 6 fC, estimated, for an 8 mA
-step across twelve emitters) lands on the 8 x 8 um MIM capacitor of the cascode-base
-node, which a follower sunk by 0.4 mA restores only slowly, and the switch collector
-follows it down. We therefore add a fifth change: about 2 pF of MIM on each cascode
-base and 2 mA in each generator follower, so the base moves by a few mV. This is the
-likely cause, not a proven one. The build starts with that change on the drive bench.
-It must also run the exit at bias code 0, where the turning-on cascode starts from the
-standing current alone. If the 0.05 mA standing current makes that exit slower, the
-keep-alive moves off the back-termination (an HV PMOS from vcc into the output feeding
-an equal sink at the switch collector) instead of being raised. Degeneration also
-slowed the entries from about 8 to 14.5 ps at the present drive of 0.27 V, which a
+The arm that turns on is the slow one. Its cascodes' base charge (about 6 fC, estimated,
+for an 8 mA step across twelve emitters) lands on the 8 x 8 um MIM capacitor of the
+cascode-base node, which a follower sunk by 0.4 mA restores only slowly, and the switch
+collector follows it down. We therefore add a fifth change: about 2 pF of MIM on each
+cascode base and 2 mA in each generator follower, so the base moves by a few mV. This is
+the likely cause, not a proven one. The build starts with that change on the drive
+bench. It must also run the exit at bias code 0, where the turning-on cascode starts
+from the standing current alone. If the 0.05 mA standing current makes that exit slower,
+the keep-alive moves off the back-termination (an HV PMOS from vcc into the output
+feeding an equal sink at the switch collector) instead of being raised. Degeneration
+also slowed the entries from about 8 to 14.5 ps at the present drive of 0.27 V, which a
 larger drive would recover at the cost of more tail movement.
 
 Second, with a clean symbol source the middle sits within 9 mV of centre and its ripple
@@ -276,10 +276,11 @@ slow_hot falls from 14 to 10 mV.
 | outstage, vcc | Imod 16.2 mA, bias 2 x 6.2 mA, new reference 1.1 mA, cascode line 0.1 mA, generator followers 2 x 1.6 mA more | about 38 mA, 125 mW |
 | predriver, vdd | lift sources 3 x 0.3 mA | about 25 mA, 62 mW |
 
-The channel stays near 280 mW against 650 mW. The drive bench measured 171 mW for the first cut's predriver and output stage at typical. In power-down, the reference's PMOS diode
-and the lift sources are switched off like the other mirrors, and the new LV devices add
-under 2 uA of leakage at 100 C. The first cut measured up to 162 uA at 100 C, so the
-channel stays near 164 uA against 200 uA.
+The drive bench measured 171 mW for the first cut's predriver and output stage at
+typical, and the channel stays near 280 mW against 650 mW. In power-down, the
+reference's PMOS diode and the lift sources are switched off like the other mirrors, and
+the new LV devices add under 2 uA of leakage at 100 C. The first cut measured up to 162
+uA at 100 C, so the channel stays near 164 uA against 200 uA.
 
 ## Figures behind this plan
 
@@ -287,15 +288,15 @@ channel stays near 164 uA against 200 uA.
 |---|---|
 | Rbt, rppd and Vbe at each corner and crossing | operating point of single kit devices (rsil 20/141.7 um, rppd 1/5.9 um, npn13G2 Nx=1 at 0.1, 1 and 2 mA), schematic |
 | emitter levels, gain, ripple, held error, floor, cases C8 to C10 | review of the first cut, schematic with estimated wire loads |
-| every other value | hand calculation from the two rows above |
 | first cut's Vce at slow_hot, device by device | DC sweep of the headroom bench's states, schematic |
 | exits, entries, middle level and ripple, power, inner nodes at an exit | drive bench at typical, first cut and prototype, schematic |
+| every other value | hand calculation from the rows above |
 
 ## Risks and open points
 
 - The middle-state tail has 30 mV over its 0.32 V floor at slow_hot and 12 mV at the hot
   crossing, where fast MOS need less. A 20 mV error in the rail's temperature slope uses
-  most of it, so the first build run is the headroom sweep at slow_hot.
+  most of it, so the headroom sweep at slow_hot follows the first drive-bench run.
 - The idle output cascode runs at 17 uA an instance at code 0. The kit's self-heated
   HBT model has failed near zero current, so the wake-up transient must be watched there.
 - The rppd lift at the data pair's bases adds a MIM capacitor and a PMOS drain to a fast
