@@ -129,21 +129,26 @@ generator is reset so that the cascode and switch share the 1.20 V above the emi
 | switch pair, loaded arm | 0.60 | |
 | output cascodes, idle arm | 1.04 (code 31) | 1.54 |
 | switch pair, idle arm | 1.04 (code 31) | 1.54 |
-| cascode-base followers xqbp, xqbn | 0.76 to 1.20 (first cut), set again by the generator | 0.86 |
-| lifting diode xqlift, cascode diode xqcd | 0.76, 0.75 | Vbe |
-| gate line follower xqline | 0.68 | within 30 mV of the first cut |
-| cascode-gate follower xqcf | 0.76 (0.96 less 0.2 V across a 700 ohm collector resistor) | about 1.47 at the high-rail crossing (was 1.667) |
+| cascode-base followers xqbp, xqbn | 0.76 to 1.20 (first cut), set again by the generator | 0.85 to 1.14 (first cut) |
+| lifting diode xqlift, cascode diode xqcd | 0.76, 0.75 | 0.84, 0.84 |
+| gate line follower xqline | 0.68 | 0.86 |
+| cascode-gate follower xqcf | 0.76 (0.96 less 0.2 V across a 700 ohm collector resistor) | 1.38 (1.58 less 0.2), about 1.47 at the high-rail crossing (was 1.667) |
 | reference diode and its collector diode | Vbe | Vbe |
 | reference follower | 0.86 | 1.28 |
-| predriver input followers | 0.76 to 1.14, unchanged | 1.0 to 1.3 |
-| predriver data pair | 0.61 (0.985 less 0.37) | 1.38 at slow_cold (1.746 less 0.37) |
-| predriver hold pair | 0.59 (0.962 less 0.37) | below the data pair |
-| predriver output followers | 1.06 (1.14 less 0.08) | 1.23 (0.94 at slow_cold) |
-| rail shunt HBT (1.65 Vbe) | 1.34 (1.26 plus 0.08) | 1.52 (slow_cold) |
+| predriver input followers | 0.76 to 1.14, unchanged | 0.84 to 1.23, unchanged |
+| predriver data pair | 0.61 (0.985 less 0.37) | 1.22 (1.593 less 0.37), 1.38 at slow_cold in data (1.746 less 0.37) |
+| predriver hold pair | 0.59 (0.962 less 0.37) | 0.97 (1.338 less 0.37) |
+| predriver output followers | 1.06 (1.14 less 0.08) | 1.44 (1.524 less 0.08) |
+| rail shunt HBT (1.65 Vbe) | 1.34 (1.26 plus 0.08) | 1.46 (1.38 plus 0.08) |
 
-The slow_hot column's first-cut figures come from a DC sweep of every predriver and
-output-stage HBT at slow_hot (trimmed mod code 1, all 32 codes, both `half` levels, the
-four states), with the plan's changes added by hand.
+The first-cut figures come from DC sweeps of every predriver and output-stage HBT at
+slow_hot and fast_cold (trimmed mod codes 1 and 8, all 32 codes, both `half` levels, the
+four states), with the plan's changes added by hand. The same sweeps show the first
+cut's cascode-base generator splitting the stack unevenly both ways: 0.386 V on the
+loaded cascode at slow_hot (code 31) and 1.617 V on the idle cascode at fast_cold
+(code 3), with the switches at about 0.63 and 1.37 V. The generator's ratio and offset
+are therefore set again from these two points, and the fast_cold sweep's tail (0.361 to
+0.496 V) sits about 40 mV above the window rule, on the safe side there.
 
 The idle arm at fast_cold has outp at 3.46 V and the tail at 0.39 V, so the two stacked
 HBTs share 3.08 V. At slow_cold the idle arm's pair shares 2.70 V and the lowest arm has
