@@ -293,7 +293,7 @@ uA at 100 C, so the channel stays near 164 uA against 200 uA.
 |---|---|
 | Rbt, rppd and Vbe at each corner and crossing | operating point of single kit devices (rsil 20/141.7 um, rppd 1/5.9 um, npn13G2 Nx=1 at 0.1, 1 and 2 mA), schematic |
 | emitter levels, gain, ripple, held error, floor, cases C8 to C10 | review of the first cut, schematic with estimated wire loads |
-| first cut's Vce at slow_hot, device by device | DC sweep of the headroom bench's states, schematic |
+| first cut's Vce at slow_hot and fast_cold, device by device | DC sweep of the headroom bench's states, schematic |
 | exits, entries, middle level and ripple, power, inner nodes at an exit | drive bench at typical, first cut and prototype, schematic |
 | every other value | hand calculation from the rows above |
 
