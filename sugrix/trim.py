@@ -3,8 +3,9 @@
 import numpy as np
 
 BIAS_STEP = 0.4e-3
-STANDING = 0.3e-3
-TARGET_SWING = 1.6
+STANDING = 0.05e-3
+# aim 1 % under 1.6 Vpp, so the range floor stays half a step below 420 mV with a 3.6 % mod step
+TARGET_SWING = 1.585
 
 
 def back_termination(level_low_code, level_high_code, low_code, high_code):

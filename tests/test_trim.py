@@ -37,7 +37,7 @@ def test_code_nearest_1v6(vcc, rbt, code):
 def test_unequal_arms_add_their_swings():
     chosen, swings = trim.choose(3.3, [arm(3.3, 45.0), arm(3.3, 55.0)], 0)
     assert swings[8] == pytest.approx((45 + 55) * dac(8))
-    assert chosen == int(np.argmin([abs((45 + 55) * dac(step) - 1.6) for step in range(16)]))
+    assert chosen == int(np.argmin([abs((45 + 55) * dac(step) - trim.TARGET_SWING) for step in range(16)]))
 
 
 @pytest.mark.parametrize("target, code", [(420, 0), (448, 1), (447.9, 0), (660, 8), (900, 17), (2000, 31)])

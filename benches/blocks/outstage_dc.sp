@@ -129,10 +129,10 @@ meas tran level_b avg level from=27n to=30n
 meas tran level_c avg level from=42n to=45n
 meas tran supply avg v(vcc) from=12n to=15n
 let rbt = (level_a - level_b)/(31*0.4m)
-let imod0 = 2*((supply - level_a)/rbt - 0.3m)
-let imod15 = 2*((supply - level_c)/rbt - 0.3m)
+let imod0 = 2*((supply - level_a)/rbt - 0.05m)
+let imod15 = 2*((supply - level_c)/rbt - 0.05m)
 let step = (imod15 - imod0)/15
-let code = floor((1.6/(2*rbt) - imod0)/step + 0.5)
+let code = floor((1.585/(2*rbt) - imod0)/step + 0.5)
 if code < 0
   let code = 0
 end
