@@ -136,7 +136,7 @@ Xqcd casref casref casmid vss npn13G2 Nx=1  ; 0.2 mA per emitter like the follow
 Xmcdc casmid casmid casbot vss sg13_hv_nmos w=9u l=0.45u  ; same 22 uA/um as the DAC cascodes (gmid hv_nmos table)
 Xmcsw casbot vlogic casrep vss sg13_lv_nmos w=10u l=0.13u  ; replica of the code switches, 20 uA/um
 Xmcrep casrep nref vss vss sg13_lv_nmos w=20u l=0.5u ng=2  ; replica of the reference diode at 10 uA/um
-Xrcf vcc cfc vss rppd w=4u l=7.4u  ; 500 ohm, keeps the follower Vce under 1.6 V
+Xrcf vcc cfc vss rppd w=4u l=10.4u  ; 700 ohm, keeps the follower Vce under 1.6 V at the high rails
 Xccf cfc vss cap_cmim w=30u l=30u  ; supplies the follower while a bit cascode switches on
 Xqcf cfc casref vcas vss npn13G2 Nx=5  ; 1 mA follower
 Xmcfcas vcas vlogic scf vss sg13_hv_nmos w=200u l=0.45u  ; keeps the LV sink below 0.4 V
@@ -227,12 +227,12 @@ Xsbn4 cbn4 bn4on dbn4 vss sg13_lv_nmos w=320u l=0.13u  ; 20 uA/um, about 35 mV d
 Xmbn4 dbn4 nref vss vss sg13_lv_nmos w=640u l=0.5u ng=64  ; 6.4 mA
 
 * cascode base generator, outp arm
-* The replica is 7 x Rbt carrying 0.1 of the arm's bias current, so the base moves by
-* 0.7 of the output's code shift. The offset cell sets the idle cascode Vce below 1.6 V
-* at fast_cold and the loaded one above 0.5 V at slow_hot.
-Xrrp vcc rrp vss rsil w=2u l=99.2u  ; 350 ohm, 7 x Rbt
+* The replica is 9 x Rbt carrying 0.1 of the arm's bias current, so the base moves by
+* 0.9 of the output's code shift. That keeps the loaded cascode above 0.5 V at code 31 at
+* slow_hot, and the offset cell is only a keep-alive so the idle cascode stays under 1.6 V.
+Xrrp vcc rrp vss rsil w=2u l=127.6u  ; 450 ohm, 9 x Rbt
 Xmrcp rrp vcas srp vss sg13_hv_nmos w=64u l=0.45u ng=4  ; 1.4 mA at most, 22 uA/um keeps the cells out of triode (gmid hv_nmos table)
-Xmrop srp nref vss vss sg13_lv_nmos w=10u l=0.5u ng=10  ; 0.1 mA offset, 35 mV at typical
+Xmrop srp nref vss vss sg13_lv_nmos w=1u l=0.5u  ; 0.01 mA offset, 3.5 mV at typical
 Xmrsp srp nref vss vss sg13_lv_nmos w=0.5u l=0.5u  ; 0.1 x standing
 Xmrhp drhp nref vss vss sg13_lv_nmos w=2u l=0.5u ng=2  ; 0.1 x half step
 Xmrp0 drp0 nref vss vss sg13_lv_nmos w=4u l=0.5u ng=4  ; 0.1 x bit 0
@@ -246,15 +246,15 @@ Xsrp1 srp bp1on drp1 vss sg13_lv_nmos w=4u l=0.13u  ; 0.1 x bit 1 switch
 Xsrp2 srp bp2on drp2 vss sg13_lv_nmos w=8u l=0.13u  ; 0.1 x bit 2 switch
 Xsrp3 srp bp3on drp3 vss sg13_lv_nmos w=16u l=0.13u  ; 0.1 x bit 3 switch
 Xsrp4 srp bp4on drp4 vss sg13_lv_nmos w=32u l=0.13u  ; 0.1 x bit 4 switch
-Xqbp vcc rrp vbp vss npn13G2 Nx=4  ; 0.1 mA per emitter keeps Vbe low for the idle arm (npn13g2 table)
-Xmfcp vbp vlogic sfp vss sg13_hv_nmos w=100u l=0.45u  ; gate on vlogic, so the follower never waits for vcas at wake-up
-Xmfsp sfp nref vss vss sg13_lv_nmos w=200u l=0.5u ng=20  ; 2 mA, restores the base after the cascodes' base charge lands
+Xqbp vcc rrp vbp vss npn13G2 Nx=10  ; 0.1 mA per emitter keeps Vbe low for the idle arm (npn13g2 table)
+Xmfcp vbp vlogic sfp vss sg13_hv_nmos w=50u l=0.45u  ; gate on vlogic, so the follower never waits for vcas at wake-up
+Xmfsp sfp nref vss vss sg13_lv_nmos w=100u l=0.5u ng=10  ; 1 mA, restores the base after the cascodes' base charge lands
 Xcbp vbp vss cap_cmim w=36u l=36u  ; about 2 pF, to vss so the follower conducts from the first ns
 
 * cascode base generator, outn arm
-Xrrn vcc rrn vss rsil w=2u l=99.2u  ; 350 ohm, 7 x Rbt
+Xrrn vcc rrn vss rsil w=2u l=127.6u  ; 450 ohm, 9 x Rbt
 Xmrcn rrn vcas srn vss sg13_hv_nmos w=64u l=0.45u ng=4  ; 1.4 mA at most, 22 uA/um keeps the cells out of triode (gmid hv_nmos table)
-Xmron srn nref vss vss sg13_lv_nmos w=10u l=0.5u ng=10  ; 0.1 mA offset, 35 mV at typical
+Xmron srn nref vss vss sg13_lv_nmos w=1u l=0.5u  ; 0.01 mA offset, 3.5 mV at typical
 Xmrsn srn nref vss vss sg13_lv_nmos w=0.5u l=0.5u  ; 0.1 x standing
 Xmrhn drhn nref vss vss sg13_lv_nmos w=2u l=0.5u ng=2  ; 0.1 x half step
 Xmrn0 drn0 nref vss vss sg13_lv_nmos w=4u l=0.5u ng=4  ; 0.1 x bit 0
@@ -268,9 +268,9 @@ Xsrn1 srn bn1on drn1 vss sg13_lv_nmos w=4u l=0.13u  ; 0.1 x bit 1 switch
 Xsrn2 srn bn2on drn2 vss sg13_lv_nmos w=8u l=0.13u  ; 0.1 x bit 2 switch
 Xsrn3 srn bn3on drn3 vss sg13_lv_nmos w=16u l=0.13u  ; 0.1 x bit 3 switch
 Xsrn4 srn bn4on drn4 vss sg13_lv_nmos w=32u l=0.13u  ; 0.1 x bit 4 switch
-Xqbn vcc rrn vbn vss npn13G2 Nx=4  ; 0.1 mA per emitter keeps Vbe low for the idle arm (npn13g2 table)
-Xmfcn vbn vlogic sfn vss sg13_hv_nmos w=100u l=0.45u  ; gate on vlogic, so the follower never waits for vcas at wake-up
-Xmfsn sfn nref vss vss sg13_lv_nmos w=200u l=0.5u ng=20  ; 2 mA, restores the base after the cascodes' base charge lands
+Xqbn vcc rrn vbn vss npn13G2 Nx=10  ; 0.1 mA per emitter keeps Vbe low for the idle arm (npn13g2 table)
+Xmfcn vbn vlogic sfn vss sg13_hv_nmos w=50u l=0.45u  ; gate on vlogic, so the follower never waits for vcas at wake-up
+Xmfsn sfn nref vss vss sg13_lv_nmos w=100u l=0.5u ng=10  ; 1 mA, restores the base after the cascodes' base charge lands
 Xcbn vbn vss cap_cmim w=36u l=36u  ; about 2 pF, to vss so the follower conducts from the first ns
 
 Xwires outp outn xp xn tail vbp vbn vss outstage_wires

@@ -58,25 +58,36 @@ Xmalivehold alivehold pdb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; open in power-d
 
 * input followers, five instances a side
 * The pair works one Vbe below the inputs, so its collectors on the rail keep about 1.2 V
-* of Vce instead of saturating.
-Xqip1 vdd sp basep vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
-Xqip2 vdd sp basep vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
-Xqip3 vdd sp basep vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
-Xqip4 vdd sp basep vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
-Xqip5 vdd sp basep vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
-Xqin1 vdd sn basen vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
-Xqin2 vdd sn basen vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
-Xqin3 vdd sn basen vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
-Xqin4 vdd sn basen vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
-Xqin5 vdd sn basen vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
+* of Vce instead of saturating. Its bases sit 0.25 V above the follower emitters, because
+* at slow_cold the off side would otherwise see 1.69 V held and more in data.
+Xqip1 vdd sp followp vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
+Xqip2 vdd sp followp vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
+Xqip3 vdd sp followp vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
+Xqip4 vdd sp followp vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
+Xqip5 vdd sp followp vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
+Xqin1 vdd sn follown vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
+Xqin2 vdd sn follown vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
+Xqin3 vdd sn follown vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
+Xqin4 vdd sn follown vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
+Xqin5 vdd sn follown vss npn13G2 Nx=1  ; 0.2 mA each, matched by count
 
 * follower loads
 * The follower loads are resistors because a MOS sink of 1 mA at this level would put
 * about 0.2 pF of drain on the pair bases and slew-limit the falling edges.
-Xrisp basep sinkip vss rppd w=1u l=5.2u  ; 1.4 kohm, 1 mA at 1.45 V
-Xrisn basen sinkin vss rppd w=1u l=5.2u  ; 1.4 kohm, 1 mA at 1.45 V
+Xrisp followp sinkip vss rppd w=1u l=4.5u  ; 1.2 kohm, 1.2 mA at 1.45 V, of which 0.2 mA is the lift
+Xrisn follown sinkin vss rppd w=1u l=4.5u  ; 1.2 kohm, 1.2 mA at 1.45 V, of which 0.2 mA is the lift
 Xmisp sinkip pdb vss vss sg13_lv_nmos w=40u l=0.13u  ; opens the load in power-down, about 50 mV drop
 Xmisn sinkin pdb vss vss sg13_lv_nmos w=40u l=0.13u  ; opens the load in power-down, about 50 mV drop
+
+* data pair base lift
+* A PMOS source drives 0.2 mA down through rppd into the follower emitter, and a MIM
+* capacitor across the resistor passes the edges.
+Xmliftp basep pcopy vdd vdd sg13_hv_pmos w=40u l=1u  ; 0.2 mA from the 5 uA/um mirror
+Xmliftn basen pcopy vdd vdd sg13_hv_pmos w=40u l=1u  ; 0.2 mA from the 5 uA/um mirror
+Xrliftp basep followp vss rppd w=1u l=4.6u  ; 1.25 kohm, 0.25 V lift
+Xrliftn basen follown vss rppd w=1u l=4.6u  ; 1.25 kohm, 0.25 V lift
+Xcliftp basep followp cap_cmim w=20u l=20u  ; about 0.6 pF, ten times the pair's base load
+Xcliftn basen follown cap_cmim w=20u l=20u  ; about 0.6 pF, ten times the pair's base load
 
 * hold pair base, one Vbe below vdd like the followed inputs
 Xqhb vdd vdd holdbase vss npn13G2 Nx=1  ; 0.2 mA, Vce = Vbe
@@ -107,17 +118,17 @@ Xrdn3 emitn3 datatail vss rppd w=2u l=1.65u  ; 250 ohm degeneration
 Xrdn4 emitn4 datatail vss rppd w=2u l=1.65u  ; 250 ohm degeneration
 Xrdn5 emitn5 datatail vss rppd w=2u l=1.65u  ; 250 ohm degeneration
 
-* hold pair, takes the tail straight from the rail
-* Both loads then carry nothing, so the drive sits at its high level on both sides and the
-* switch emitters, and with them the mod DAC's Vds, stay where they are in data.
-Xqhp1 rail holdbase holdp1 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhp2 rail holdbase holdp2 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhp3 rail holdbase holdp3 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+* hold pair, three instances a side into the loads and the rest into the rail
+* Each load then carries 1.2 mA, so both drive lines and the switch emitters sit where they
+* sit on average in data, and the uncascoded mod DAC sinks its data current while held.
+Xqhp1 cp holdbase holdp1 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhp2 cp holdbase holdp2 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhp3 cp holdbase holdp3 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
 Xqhp4 rail holdbase holdp4 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
 Xqhp5 rail holdbase holdp5 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhn1 rail holdbase holdn1 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhn2 rail holdbase holdn2 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
-Xqhn3 rail holdbase holdn3 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhn1 cn holdbase holdn1 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhn2 cn holdbase holdn2 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
+Xqhn3 cn holdbase holdn3 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
 Xqhn4 rail holdbase holdn4 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
 Xqhn5 rail holdbase holdn5 vss npn13G2 Nx=1  ; 0.4 mA each, matched by count
 Xrhp1 holdp1 holdtail vss rppd w=2u l=1.65u  ; 250 ohm, split set by resistor matching
@@ -174,5 +185,5 @@ Xmcasn drvn vlogic sinkn vss sg13_lv_nmos w=60u l=0.13u  ; 85 uA/um at Vgs 0.7 V
 Xmsinkp sinkp nref vss vss sg13_lv_nmos w=500u l=0.5u ng=50  ; 5 mA
 Xmsinkn sinkn nref vss vss sg13_lv_nmos w=500u l=0.5u ng=50  ; 5 mA
 
-Xwires cp cn datatail holdtail drvp drvn basep basen vss predriver_wires
+Xwires cp cn datatail holdtail drvp drvn basep basen followp follown vss predriver_wires
 .ends predriver

@@ -196,11 +196,14 @@ let idd_ma = -idd_ma*1000
 let icc_ma = -icc_ma*1000
 let held_offset_mv = (held_p - held_n)*1000
 let held_level_v = (held_p + held_n)/2
+let mean = (v(outp) + v(outn))/2
+meas tran data_level_v avg mean from=15.2n to=17.6n
+let held_error_mv = (held_level_v - data_level_v)*1000
 let power_mw = idd_ma*v(vdd)[n-1] + icc_ma*v(vcc)[n-1]
 
 echo
 print delay_ps level_plus_v level_zero_v level_minus_v swing_vpp rise_ps settle_ps
-print held_level_v held_offset_mv emitter_v idd_ma icc_ma power_mw
+print held_level_v data_level_v held_error_mv held_offset_mv emitter_v idd_ma icc_ma power_mw
 wrdata drive.txt eam out v(drvp) v(drvn)
 quit
 .endc

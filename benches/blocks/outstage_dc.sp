@@ -173,8 +173,24 @@ while k < 96
   meas tran e find buffer_p at=$&sample
   meas tran f find buffer_n at=$&sample
   meas tran g find v(xoutstage.tail) at=$&sample
-  let low = min(a, b, c, d, e, f)
-  let high = max(a, b, c, d, e, f)
+  let low = a
+  let high = a
+  let values = vector(5)
+  let values[0] = b
+  let values[1] = c
+  let values[2] = d
+  let values[3] = e
+  let values[4] = f
+  let j = 0
+  while j < 5
+    if values[j] < low
+      let low = values[j]
+    end
+    if values[j] > high
+      let high = values[j]
+    end
+    let j = j + 1
+  end
   if low < vce_min_v
     let vce_min_v = low
     let worst_low_state = k
