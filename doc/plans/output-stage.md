@@ -230,7 +230,20 @@ blocks. The channel takes 270 mW at typical against 650 mW.
 In power-down the entry follower's base is pulled low, the new PMOS mirror is switched
 off like the others, and the reference draws no current.
 
-REVIEW
+## Review of the plan
+
+The plan was reviewed before it was built, by hand at the four corners and two crossings
+and with short DC runs of the first cut. Every finding was accepted.
+
+| Case | Finding | What we did |
+|---|---|---|
+| D1 | The DAC error at the crossings comes from two NMOS Vds mismatches, the iref entry diode against its copy and the 1 mA reference diode against the cells, and the plan kept both. The same error shows at the normal corners in the trim's Rbt readout. | The entry diode sits under an HV cascode like its copy, and the bias cells sit at the reference diode's Vds through the replica in the cascode-gate stack (see "Reference that tracks the back-termination"). The HV cascode on the doubling mirror was not added. The mod cells stay at the switch emitters, and the mod range was widened to cover them. |
+| D2 | The 5.9 kohm multiplier raises the drive by 20 to 50 mV, not 80 mV, because the feed PMOS loses current as the rail rises. | The raise was dropped together with the cascoded mod DAC it was for. The emitter window is now taken from the DC sweep of both blocks (see "Headroom"). |
+| D3 | At slow_cold the rail cannot reach 2.56 Vbe under a feed from 2.375 V, so the switch emitters sit near 0.2 V and a cascoded mod DAC has no room. | The mod DAC stays uncascoded and the switch pair undegenerated. The sweep confirms the finding, with the emitters at 0.19 to 0.27 V at slow_cold. The held level is handled in the predriver instead (see "Held level"). |
+| D4 | The offsets the plan counts move the two arms in opposite directions, so the differential middle moves by twice the per-arm figure. | The middle-level budget carries 2 x 3 x sigma per arm (see "Middle level and ripple"). Latch B's alignment with y is a precondition of the middle-level and ripple limits, and it is being done in the encoder. |
+| D5 | The plan's ripple estimate reaches 0.13 Vpp against 0.12 Vpp while latch B is not aligned. | As D4. |
+| D6 | With the half step gated off at code 0, a 420 mV target settles a whole step low at slow_hot, which overruns the quantisation allowance. | The floor sits at least half a step under 420 mV at every corner and crossing, with 3.2 mV to spare at slow_hot (see "Range floor and top"). The trim aims 1 % under 1.6 Vpp and the standing current is 0.05 mA. |
+| D7 | Mod DAC cells on nref cannot reach 5 uA/um, so their saturation at ss and the gate-load figure were not supported. | With the mod DAC uncascoded its cells stay at 10 uA/um on nref. Its width falls from 2100 to 1960 um, so nref carries less gate than in the first cut. |
 
 ## Figures behind this plan
 
