@@ -163,6 +163,16 @@ the end of each 4 ns state. The table gives the least and greatest Vce of each g
 | diodes xqvx, xqvc, xqlift, xqcd | 0.718 to 0.753 | 0.824 to 0.854 | 0.810 to 0.840 |
 | switch emitters (V) | 0.291 to 0.375 | 0.186 to 0.266 | 0.351 to 0.454 |
 
+At the crossings the same sweep gives the following extremes.
+
+| Crossing | Least Vce | Greatest Vce | Switch emitters (V) | Mod code |
+|---|---|---|---|---|
+| fast_devices_slow_passives | 0.512, loaded cascode at code 31 | 1.433, predriver output follower | 0.321 to 0.440 | 2 |
+| slow_devices_fast_passives | 0.764, gate line follower | 1.580, idle cascode at code 0 | 0.304 to 0.367 | 13 |
+
+The first cut had 0.216 V on an output cascode at the first of these and 1.667 V on the
+cascode-gate follower at a high-rail crossing, which now has 1.284 V.
+
 The loaded cascode at code 31 is the low end at slow_hot and the idle cascode at code 0
 the high end in the cold, and the generator is set between the two. The reference
 follower at slow_cold is the next-lowest device, with 28 mV to spare. These are DC
@@ -212,6 +222,7 @@ core of the present main line, where latch B is not yet aligned.
 | slow_hot | 6 | 0 | 77.2, 77.0 | 1.546 | 3.6 | 35.9 | 41 | 221 |
 | slow_cold | 8 | 0 | 84.6, 86.8 | 1.585 | 7.6 | 39.2 | 50 | 240 |
 | fast_cold | 9 | 0 | 88.4, 87.8 | 1.677 | 14.4 | 41.3 | 75 | 325 |
+| fast_devices_slow_passives | 2 | 0 | 76.9, 78.9 | 1.562 | 5.5 | 33.7 | 42 | 238 |
 
 The middle offset at typical is 75 mV, the same as the first cut's 74 mV, and the ripple
 is 36 to 41 % of the spacing against the limit of 15 %. Neither improved, as expected
