@@ -223,6 +223,7 @@ core of the present main line, where latch B is not yet aligned.
 | slow_cold | 8 | 0 | 84.6, 86.8 | 1.585 | 7.6 | 39.2 | 50 | 240 |
 | fast_cold | 9 | 0 | 88.4, 87.8 | 1.677 | 14.4 | 41.3 | 75 | 325 |
 | fast_devices_slow_passives | 2 | 0 | 76.9, 78.9 | 1.562 | 5.5 | 33.7 | 42 | 238 |
+| slow_devices_fast_passives | 12 | 0 | 90.1, 91.0 | 1.566 | 9.5 | 35.2 | 67 | 303 |
 
 The middle offset at typical is 75 mV, the same as the first cut's 74 mV, and the ripple
 is 36 to 41 % of the spacing against the limit of 15 %. Neither improved, as expected
@@ -238,8 +239,9 @@ while the adder's glitch and the undegenerated pair's gain are unchanged.
 The block currents come from the drive testbench at typical in data, 174 mW for both
 blocks. The channel takes 270 mW at typical against 650 mW.
 
-In power-down the entry follower's base is pulled low, the new PMOS mirror is switched
-off like the others, and the reference draws no current.
+In power-down the entry follower's base is pulled low, the new PMOS mirrors are switched
+off like the others, and the reference draws no current. The power-down deck gives
+45.8 uA for the whole channel at slow_hot (100 C) against 200 uA.
 
 ## Review of the plan
 
