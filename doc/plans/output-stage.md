@@ -2,9 +2,10 @@
 
 The second cut keeps the cascoded current switch with 50 ohm rsil back-termination and
 changes what feeds it. The DAC currents now follow the back-termination, so a code step
-moves the output by a nearly fixed voltage at every corner. Every NMOS mirror cell sits
-at the Vds of the diode it copies. The mod DAC covers both crossings, the range floor
-sits half a step under the lowest target, and the held level matches the data mean.
+moves the output by a nearly fixed voltage at every corner. The iref entry and every
+bias-DAC cell sit at the Vds of the diode they copy. The mod DAC covers both crossings,
+the range floor sits half a step under the lowest target, and the hold state is set up
+to match the data mean.
 The plan was reviewed before it was built, and the findings and what we did with them
 are under "Review of the plan". Figures below are schematic simulation with estimated
 wire loads unless a row says otherwise.
@@ -265,8 +266,9 @@ and with short DC runs of the first cut. Every finding was accepted.
 | Vds of the entry, its copy, the reference diode and the cells; volts per step; swing at codes 0 and 15; floor and top | `outstage_steps` at every corner and crossing, schematic |
 | entry loop step response | `outstage_entry` at typical, schematic |
 | Vce of every HBT of both blocks over the DC states | `drive_headroom` (the `outstage_dc` states), schematic |
-| held level against the data mean, middle level and ripple with a clean source | `drive` at typical, schematic |
+| held level against the data mean, block currents | `drive` at typical, schematic |
 | errors, eyes, middle offset and ripple, swing in data, power | channel bench, schematic |
+| power-down current | power-down deck at slow_hot, schematic |
 | first-cut figures | review of the first cut, schematic |
 
 ## Risks and open points
@@ -275,6 +277,14 @@ and with short DC runs of the first cut. Every finding was accepted.
   emitters moves the trimmed code.
 - The idle output cascode runs at 17 uA an instance at code 0. The kit's self-heated HBT
   model has failed near zero current, so the wake-up transient must be watched there.
-- The degenerated switch pair, the cascoded mod DAC and the predriver lift need a rail
-  that regulates at slow_cold. A rail of two Vbe plus a fixed voltage, fed by a wider
-  PMOS, is the candidate.
+- The degenerated switch pair and the cascoded mod DAC need a rail that regulates at
+  slow_cold. A rail of two Vbe plus a fixed voltage, fed by a wider PMOS, is the
+  candidate.
+- The wake-up bench stopped in its own trim step on this cut, so cal_error, the floor's
+  use at 420 mV and the nref settling with the new reference are not yet shown.
+- The held level's only figure so far is the drive testbench's, which is not read in
+  steady state.
+- The Vce figures are DC. The channel's headroom bench, which adds data at speed, was not
+  run on this cut.
+- The middle-level and ripple limits are not met at any corner run and wait for latch B's
+  alignment.
