@@ -208,7 +208,7 @@ while k < 96
   let k = k + 1
 end
 echo
-print vce_min_v vce_max_v worst_low_state worst_high_state emitter_min_v emitter_max_v modcode
+print vce_min_v vce_max_v worst_low_state worst_high_state emitter_min_v emitter_max_v
 quit
 .endc
 .end
