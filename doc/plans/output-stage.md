@@ -80,14 +80,14 @@ The response is first order at all three, so the loop has ample phase margin.
 
 | Corner | Entry less copy, Vds (mV) | Bias cell less reference diode, Vds (mV) | Volts per bias step (mV) |
 |---|---|---|---|
-| typical | 1.8 | -14 | 20.0 |
-| slow_hot | 4.6 | -32 | 21.6 |
-| slow_cold | 8.5 | -24 | 21.1 |
-| fast_cold | -3.4 | -3 | 18.4 |
-| fast_hot_low | -1.3 | -5 | 18.8 |
-| fast_devices_slow_passives | -1.5 | -5 | 23.0 |
-| slow_devices_fast_passives | 3.0 | -20 | 17.5 |
-| slow_cold_high | 2.8 | -19 | 21.5 |
+| typical | 1.8 | -15 | 20.0 |
+| slow_hot | 4.6 | -33 | 21.6 |
+| slow_cold | 8.5 | -24 | 21.2 |
+| fast_cold | -3.4 | -7 | 18.3 |
+| fast_hot_low | -1.3 | -7 | 18.7 |
+| fast_devices_slow_passives | -1.5 | -6 | 22.9 |
+| slow_devices_fast_passives | 3.0 | -21 | 17.6 |
+| slow_cold_high | 2.8 | -20 | 21.6 |
 
 The review measured 146 mV between entry and copy and up to 210 mV between the
 reference diode and the cells at the hot crossing. The step follows rppd to within a few
@@ -107,14 +107,14 @@ estimate does not.
 
 | Corner | Mod code | Swing at code 0 (V) | Swing at code 15 (V) | Swing at the trimmed code (V) |
 |---|---|---|---|---|
-| typical | 6 | 1.238 | 2.077 | 1.574 |
-| slow_hot | 5 | 1.315 | 2.200 | 1.609 |
-| slow_cold | 7 | 1.209 | 2.013 | 1.585 |
-| fast_cold | 8 | 1.171 | 1.974 | 1.600 |
-| fast_hot_low | 7 | 1.206 | 2.035 | 1.592 |
-| fast_devices_slow_passives | 1 | 1.516 | 2.559 | 1.585 |
-| slow_devices_fast_passives | 12 | 1.043 | 1.745 | 1.605 |
-| slow_cold_high | 5 | 1.308 | 2.186 | 1.600 |
+| typical | 7 | 1.195 | 2.005 | 1.573 |
+| slow_hot | 6 | 1.269 | 2.122 | 1.610 |
+| slow_cold | 8 | 1.159 | 1.928 | 1.571 |
+| fast_cold | 9 | 1.132 | 1.908 | 1.599 |
+| fast_hot_low | 8 | 1.168 | 1.972 | 1.597 |
+| fast_devices_slow_passives | 2 | 1.456 | 2.456 | 1.588 |
+| slow_devices_fast_passives | 13 | 1.012 | 1.692 | 1.602 |
+| slow_cold_high | 6 | 1.259 | 2.104 | 1.598 |
 
 These come from the `outstage_steps` testbench, which holds the predriver and steps the
 codes in a transient from ramped rails. They are held-state figures. The swing in data is
@@ -129,17 +129,17 @@ with `half` when the arm sits a little low.
 
 | Corner | Floor (mV) | Floor limit, 420 less half a step (mV) | Code 1 with half (mV) | Top (mV) |
 |---|---|---|---|---|
-| typical | 396.6 | 410.0 | 426.3 | 1025 |
-| slow_hot | 406.0 | 409.2 | 437.7 | 1083 |
-| slow_cold | 399.7 | 409.4 | 431.0 | 1063 |
-| fast_cold | 402.7 | 410.8 | 430.1 | 979 |
-| fast_hot_low | 401.0 | 410.6 | 429.0 | 990 |
-| fast_devices_slow_passives | 399.4 | 408.5 | 433.7 | 1119 |
-| slow_devices_fast_passives | 403.9 | 411.2 | 430.1 | 955 |
-| slow_cold_high | 403.6 | 409.2 | 435.5 | 1080 |
+| typical | 396.3 | 410.0 | 426.1 | 1025 |
+| slow_hot | 406.1 | 409.2 | 438.0 | 1084 |
+| slow_cold | 395.7 | 409.4 | 427.3 | 1059 |
+| fast_cold | 402.2 | 410.8 | 429.6 | 977 |
+| fast_hot_low | 402.0 | 410.6 | 429.9 | 990 |
+| fast_devices_slow_passives | 400.4 | 408.5 | 434.6 | 1119 |
+| slow_devices_fast_passives | 402.8 | 411.2 | 429.0 | 954 |
+| slow_cold_high | 402.6 | 409.2 | 434.7 | 1079 |
 
-The tightest margin is 3.2 mV at slow_hot, where the trimmed swing came out 0.6 % over
-1.6 V. The top clears 900 mV by at least 55 mV.
+The tightest margin is 3.1 mV at slow_hot, where the trimmed swing came out 0.6 % over
+1.6 V. The top clears 900 mV by at least 54 mV.
 
 ## Headroom
 
@@ -224,6 +224,7 @@ core of the present main line, where latch B is not yet aligned.
 | slow_cold | 8 | 0 | 84.6, 86.8 | 1.585 | 7.6 | 39.2 | 50 | 240 |
 | fast_cold | 9 | 0 | 88.4, 87.8 | 1.677 | 14.4 | 41.3 | 75 | 325 |
 | fast_devices_slow_passives | 2 | 0 | 76.9, 78.9 | 1.562 | 5.5 | 33.7 | 42 | 238 |
+| slow_cold_high | 6 | 0 | 85.8, 88.0 | 1.636 | 8.5 | 41.8 | 53 | 281 |
 | slow_devices_fast_passives | 12 | 0 | 90.1, 91.0 | 1.566 | 9.5 | 35.2 | 67 | 303 |
 
 The middle offset at typical is 75 mV, the same as the first cut's 74 mV, and the ripple
@@ -256,7 +257,7 @@ and with short DC runs of the first cut. Every finding was accepted.
 | D3 | At slow_cold the rail cannot reach 2.56 Vbe under a feed from 2.375 V, so the switch emitters sit near 0.2 V and a cascoded mod DAC has no room. | The mod DAC stays uncascoded and the switch pair undegenerated. The sweep confirms the finding, with the emitters at 0.19 to 0.27 V at slow_cold. The held level is handled in the predriver instead (see "Held level"). |
 | D4 | The offsets the plan counts move the two arms in opposite directions, so the differential middle moves by twice the per-arm figure. | The middle-level budget carries 2 x 3 x sigma per arm (see "Middle level and ripple"). Latch B's alignment with y is a precondition of the middle-level and ripple limits, and it is being done in the encoder. |
 | D5 | The plan's ripple estimate reaches 0.13 Vpp against 0.12 Vpp while latch B is not aligned. | As D4. |
-| D6 | With the half step gated off at code 0, a 420 mV target settles a whole step low at slow_hot, which overruns the quantisation allowance. | The floor sits at least half a step under 420 mV at every corner and crossing, with 3.2 mV to spare at slow_hot (see "Range floor and top"). The trim aims 1 % under 1.6 Vpp and the standing current is 0.05 mA. |
+| D6 | With the half step gated off at code 0, a 420 mV target settles a whole step low at slow_hot, which overruns the quantisation allowance. | The floor sits at least half a step under 420 mV at every corner and crossing, with 3.1 mV to spare at slow_hot (see "Range floor and top"). The trim aims 1 % under 1.6 Vpp and the standing current is 0.05 mA. |
 | D7 | Mod DAC cells on nref cannot reach 5 uA/um, so their saturation at ss and the gate-load figure were not supported. | With the mod DAC uncascoded its cells stay at 10 uA/um on nref. Its width falls from 2100 to 1960 um, so nref carries less gate than in the first cut. |
 
 ## Figures behind this plan
