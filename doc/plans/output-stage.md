@@ -227,6 +227,10 @@ core of the present main line, where latch B is not yet aligned.
 | slow_cold_high | 6 | 0 | 85.8, 88.0 | 1.636 | 8.5 | 41.8 | 53 | 281 |
 | slow_devices_fast_passives | 12 | 0 | 90.1, 91.0 | 1.566 | 9.5 | 35.2 | 67 | 303 |
 
+The slow_hot row comes from an earlier state of the cells, with 2 mA cascode-base
+followers and without the predriver lift and the 9 x Rbt generator. Every other row is
+of the cells as committed.
+
 The middle offset at typical is 75 mV, the same as the first cut's 74 mV, and the ripple
 is 36 to 41 % of the spacing against the limit of 15 %. Neither improved, as expected
 while the adder's glitch and the undegenerated pair's gain are unchanged.
