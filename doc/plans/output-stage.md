@@ -220,16 +220,15 @@ core of the present main line, where latch B is not yet aligned.
 | Corner | Mod code | Errors | Eyes, upper and lower (%) | Swing (V) | Middle offset (%) | Middle ripple (%) | Open share (%) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|
 | typical | 7 | 0 | 86.9, 89.5 | 1.612 | 9.4 | 38.8 | 56 | 270 |
-| slow_hot | 6 | 0 | 77.2, 77.0 | 1.546 | 3.6 | 35.9 | 41 | 221 |
+| slow_hot | 6 | 0 | 74.6, 74.8 | 1.534 | 3.7 | 32.1 | 38 | 217 |
 | slow_cold | 8 | 0 | 84.6, 86.8 | 1.585 | 7.6 | 39.2 | 50 | 240 |
 | fast_cold | 9 | 0 | 88.4, 87.8 | 1.677 | 14.4 | 41.3 | 75 | 325 |
 | fast_devices_slow_passives | 2 | 0 | 76.9, 78.9 | 1.562 | 5.5 | 33.7 | 42 | 238 |
 | slow_cold_high | 6 | 0 | 85.8, 88.0 | 1.636 | 8.5 | 41.8 | 53 | 281 |
 | slow_devices_fast_passives | 12 | 0 | 90.1, 91.0 | 1.566 | 9.5 | 35.2 | 67 | 303 |
 
-The slow_hot row comes from an earlier state of the cells, with 2 mA cascode-base
-followers and without the predriver lift and the 9 x Rbt generator. Every other row is
-of the cells as committed.
+The channel bench stopped at fast_hot_low with 'timestep too small' in a comparator
+sense follower 6.6 ns into the trim, so that crossing has no row.
 
 The middle offset at typical is 75 mV, the same as the first cut's 74 mV, and the ripple
 is 36 to 41 % of the spacing against the limit of 15 %. Neither improved, as expected
