@@ -231,7 +231,7 @@ The channel bench stopped at fast_hot_low with 'timestep too small' in a compara
 sense follower 6.6 ns into the trim, so that crossing has no row.
 
 The middle offset at typical is 75 mV, the same as the first cut's 74 mV, and the ripple
-is 36 to 41 % of the spacing against the limit of 15 %. Neither improved, as expected
+is 32 to 42 % of the spacing against the limit of 15 %. Neither improved, as expected
 while the adder's glitch and the undegenerated pair's gain are unchanged.
 
 ## Power
