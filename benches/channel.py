@@ -88,7 +88,12 @@ def main():
     codes, half = ((BIAS_CODE, BIAS_CODE), 0) if target == 0 else (bench.calibrated_codes(setting, modcode, target, levels), 1)
     bits, period, times, volts, power = transient(setting, session, modcode, gbps, codes, half)
     result = eye.measure(times, volts, bits, period, LEAD, START, JUDGED, 8 * period)
-    level = eye.middle(times, volts, bits, period, LEAD, START, JUDGED, result)
+    # a shut or misordered eye has no middle level to place, and its rows then go unmeasured
+    try:
+        level = eye.middle(times, volts, bits, period, LEAD, START, JUDGED, result)
+    except ValueError as error:
+        print(f"# no middle-level figures: {error}")
+        level = None
 
     bench.figure("modcode", modcode)
     bench.figure("bias_code_p", codes[0])
@@ -101,10 +106,11 @@ def main():
     bench.figure("eye_upper_pct", result.upper_pct)
     bench.figure("eye_lower_pct", result.lower_pct)
     bench.figure("swing_vpp", result.swing)
-    bench.figure("middle_offset_pct", level.offset_pct)
-    bench.figure("middle_ripple_pct", level.ripple_pct)
-    bench.figure("middle_runs", level.runs)
-    bench.figure("open_share_pct", level.open_share_pct)
+    if level:
+        bench.figure("middle_offset_pct", level.offset_pct)
+        bench.figure("middle_ripple_pct", level.ripple_pct)
+        bench.figure("middle_runs", level.runs)
+        bench.figure("open_share_pct", level.open_share_pct)
     if np.isfinite(result.crossing_pct):
         bench.figure("crossing_error_pct", result.crossing_pct)
     bench.figure("power_mw", power * 1e3)
