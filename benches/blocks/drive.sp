@@ -92,10 +92,10 @@ meas tran level_b avg level from=27n to=30n
 meas tran level_c avg level from=42n to=45n
 meas tran supply avg v(vcc) from=12n to=15n
 let rbt = (level_a - level_b)/(31*0.4m)
-let imod0 = 2*((supply - level_a)/rbt - 0.3m)
-let imod15 = 2*((supply - level_c)/rbt - 0.3m)
+let imod0 = 2*((supply - level_a)/rbt - 0.05m)
+let imod15 = 2*((supply - level_c)/rbt - 0.05m)
 let step = (imod15 - imod0)/15
-let code = floor((1.6/(2*rbt) - imod0)/step + 0.5)
+let code = floor((1.585/(2*rbt) - imod0)/step + 0.5)
 if code < 0
   let code = 0
 end
@@ -196,11 +196,15 @@ let idd_ma = -idd_ma*1000
 let icc_ma = -icc_ma*1000
 let held_offset_mv = (held_p - held_n)*1000
 let held_level_v = (held_p + held_n)/2
+let mean = (v(outp) + v(outn))/2
+meas tran data_level_v avg mean from=15.2n to=17.6n
+let held_error_mv = (held_level_v - data_level_v)*1000
 let power_mw = idd_ma*v(vdd)[n-1] + icc_ma*v(vcc)[n-1]
 
 echo
 print delay_ps level_plus_v level_zero_v level_minus_v swing_vpp rise_ps settle_ps
-print held_level_v held_offset_mv emitter_v idd_ma icc_ma power_mw
+print held_level_v data_level_v held_error_mv held_offset_mv emitter_v idd_ma icc_ma power_mw
 wrdata drive.txt eam out v(drvp) v(drvn)
+quit
 .endc
 .end

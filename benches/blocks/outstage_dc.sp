@@ -129,10 +129,10 @@ meas tran level_b avg level from=27n to=30n
 meas tran level_c avg level from=42n to=45n
 meas tran supply avg v(vcc) from=12n to=15n
 let rbt = (level_a - level_b)/(31*0.4m)
-let imod0 = 2*((supply - level_a)/rbt - 0.3m)
-let imod15 = 2*((supply - level_c)/rbt - 0.3m)
+let imod0 = 2*((supply - level_a)/rbt - 0.05m)
+let imod15 = 2*((supply - level_c)/rbt - 0.05m)
 let step = (imod15 - imod0)/15
-let code = floor((1.6/(2*rbt) - imod0)/step + 0.5)
+let code = floor((1.585/(2*rbt) - imod0)/step + 0.5)
 if code < 0
   let code = 0
 end
@@ -173,8 +173,24 @@ while k < 96
   meas tran e find buffer_p at=$&sample
   meas tran f find buffer_n at=$&sample
   meas tran g find v(xoutstage.tail) at=$&sample
-  let low = min(a, b, c, d, e, f)
-  let high = max(a, b, c, d, e, f)
+  let low = a
+  let high = a
+  let values = vector(5)
+  let values[0] = b
+  let values[1] = c
+  let values[2] = d
+  let values[3] = e
+  let values[4] = f
+  let j = 0
+  while j < 5
+    if values[j] < low
+      let low = values[j]
+    end
+    if values[j] > high
+      let high = values[j]
+    end
+    let j = j + 1
+  end
   if low < vce_min_v
     let vce_min_v = low
     let worst_low_state = k
@@ -192,6 +208,7 @@ while k < 96
   let k = k + 1
 end
 echo
-print vce_min_v vce_max_v worst_low_state worst_high_state emitter_min_v emitter_max_v modcode
+print vce_min_v vce_max_v worst_low_state worst_high_state emitter_min_v emitter_max_v
+quit
 .endc
 .end
