@@ -56,7 +56,7 @@ def transient(setting, session, modcode, gbps, codes, half):
     return bits, period, times, volts, power
 
 
-def plot(path, times, volts, period, result, corner):
+def plot(path, times, volts, period, result, corner, netlist):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -67,7 +67,7 @@ def plot(path, times, volts, period, result, corner):
     axes.plot(phase[keep] * 1e12, volts[keep], ",", color="tab:blue", alpha=0.6)
     axes.set_xlabel("time in two bits (ps)")
     axes.set_ylabel("differential EAM voltage (V)")
-    axes.set_title(f"Sugrix eye at the EAM, {corner}, schematic")
+    axes.set_title(f"Sugrix eye at the EAM, {corner}, {netlist}")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
@@ -77,8 +77,10 @@ def main():
     parser = argparse.ArgumentParser(description="channel bench")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--plot")
+    parser.add_argument("--extracted", nargs="*", default=[], metavar="BLOCK",
+                        help="by hand, blocks simulated from build/extracted/BLOCK.spice, written by signoff extract")
     args = parser.parse_args()
-    setting = bench.Setting(args.corner)
+    setting = bench.Setting(args.corner, extracted=args.extracted)
     gbps = setting.parameter("gbps", 25)
 
     session = setting.session("channel", deck(setting, gbps))
@@ -116,7 +118,8 @@ def main():
     bench.figure("power_mw", power * 1e3)
     bench.figure("latency_ps", result.delay * 1e12)
     if args.plot:
-        plot(args.plot, times, volts, period, result, setting.corner)
+        netlist = "precoder and encoder extracted" if args.extracted else "schematic"
+        plot(args.plot, times, volts, period, result, setting.corner, netlist)
 
 
 if __name__ == "__main__":

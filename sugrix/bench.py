@@ -27,7 +27,7 @@ START_RELEASE = 18e-9
 class Setting:
     """Where a bench runs: under signoff (its environment) or by hand at a named corner."""
 
-    def __init__(self, corner=None, folder=None, seed=None):
+    def __init__(self, corner=None, folder=None, seed=None, extracted=()):
         self.under_signoff = "SIGNOFF_HEADER" in os.environ
         if self.under_signoff:
             self.corner = os.environ["SIGNOFF_CORNER"]
@@ -40,7 +40,7 @@ class Setting:
             self.seed = seed
             self.folder = Path(folder or ROOT / "build" / "runs" / "bench" / self.corner)
             self.header = spice.header(self.corner, seed)
-            self.netlist = "\n".join(_block_text(name) for name in CELLS)
+            self.netlist = "\n".join(_block_text(name, name in extracted) for name in CELLS)
         self.folder.mkdir(parents=True, exist_ok=True)
         table = spice.corners()[self.corner]
         self.temp = float(os.environ.get("SIGNOFF_TEMP", table["temp"]))
@@ -64,7 +64,10 @@ class Setting:
         return session
 
 
-def _block_text(name):
+def _block_text(name, extracted=False):
+    """A block's schematic and estimated wires, or by hand its netlist extracted by signoff extract."""
+    if extracted:
+        return (ROOT / "build" / "extracted" / f"{name}.spice").read_text()
     return (ROOT / "cells" / f"{name}.spice").read_text() + "\n" + (ROOT / "cells" / "wires" / f"{name}.spice").read_text()
 
 
