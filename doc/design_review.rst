@@ -218,3 +218,84 @@ circuits.
      - The README's command fails.
      - ``make sim`` and ``make test`` install the Python packages they import first.
      - ``.ci/run`` in a fresh clone.
+   * - C5
+     - The comparator starved at wake-up: ``on_hv`` rose only through a 0.3/2 um keeper,
+       the latch's off clock switch left ``tracke`` or ``holde`` floating, and three
+       wake-up runs stopped in the kit's self-heated HBT model.
+     - Blocks cal_error and cal_time.
+     - An inverter on vdd drives ``on_hv`` from ``off_hv``, and 1 uA from ``bias`` bleeds
+       each of ``tracke`` and ``holde``.
+     - ``wakeup`` at every corner and target. Typical 660 mV and slow_cold 900 mV now run
+       through. Some runs still stop in the latch follower ``xefm`` (``doc/failures.md``),
+       so the case is not closed.
+   * - C6
+     - Coding-core HBTs below 0.5 V at every corner: a cross-coupled device has Vce equal
+       to Vbe less the swing, and pairs that were not selected floated one small-current
+       Vbe under their base (least 0.279 V at slow_hot).
+     - Blocks vce_min.
+     - 200 mV latches, a bleed on every pair's emitter node, and the levels set by common
+       resistors above the loads, which carry every tail and bleed current. A Schottky or
+       resistor level shift in the latch feedback was planned and reviewed (K1 to K6) and
+       not built, because the review showed it slow in runs of zeros and outside the kit's
+       LVS.
+     - ``benches/blocks/coding_headroom.py`` at the four corners and the crossings: least
+       0.501 V at slow_hot, 0.465 V at the fast crossing. ``headroom`` in sign-off.
+   * - C7
+     - Comparator HBTs below 0.5 V: the preamplifier cascodes whenever the pair is fully
+       steered, and the latch devices.
+     - Blocks vce_min.
+     - A cascode base divided from the rail, lower latch swing and filtered preamplifier
+       outputs met 0.5 V in the comparator's own bench (least 0.511 V at slow_hot), but
+       stopped the channel's trim in the latch follower, so the first comparator stays.
+     - Open, in ``signoff/pending`` under vce_min.
+
+Review of the second cut's coding-core plan
+-------------------------------------------
+
+The plan to shift every latch base down through a Schottky diode was reviewed before it
+was built. The findings, and what was done with each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The shifters' own 0.5 mA through each 125 ohm load was left out of the clock-pair
+       budget, which leaves 0.52 to 0.54 V in data, not the 0.64 V planned.
+     - Risks vce_min.
+     - Every current through the loads is now counted. The shift was not built.
+     - ``benches/blocks/coding_headroom.py``.
+   * - K2
+     - The diode's own capacitance slows the shifted node: in a toggle cell at slow_hot
+       y reaches 61 % of its swing in a run of zeros against 89 % with direct drive.
+     - Risks errors and the adder skew.
+     - The shift was not built.
+     - None needed.
+   * - K3
+     - An rppd shift bypassed by a MIM was not compared. It is fast at the edge but has
+       a tail of about 90 ps.
+     - Design choice.
+     - Neither shift was built. Sizes and levels gave 0.501 V at slow_hot.
+     - None needed.
+   * - K4
+     - At slow_cold the tail sinks run at 0.36 V and give 1.80 mA against 1.93 mA.
+     - Risks the gated clock's swing.
+     - Measured, not mended: a sink twice as wide gives only 1.86 mA, because the loss is
+       output conductance. The coding bench passes at slow_cold.
+     - ``benches/blocks/coding.sp`` at slow_cold.
+   * - K5
+     - The kit's KLayout LVS counts Schottky units by m and ignores Nx, and signoff needs
+       the project's own extraction for them.
+     - Blocks LVS of the drawn core.
+     - The shift was not built, so the core holds no Schottky diode.
+     - DRC and LVS of ``precoder`` and ``encoder``.
+   * - K6
+     - In power-down the shifted nodes float to 2.28 V over low-voltage sinks.
+     - Reliability.
+     - The shift was not built.
+     - None needed.
