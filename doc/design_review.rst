@@ -233,13 +233,14 @@ circuits.
        to Vbe less the swing, and pairs that were not selected floated one small-current
        Vbe under their base (least 0.279 V at slow_hot).
      - Blocks vce_min.
-     - 200 mV latches, a bleed on every pair's emitter node, and the levels set by common
-       resistors above the loads, which carry every tail and bleed current. A Schottky or
-       resistor level shift in the latch feedback was planned and reviewed (K1 to K6) and
-       not built, because the review showed it slow in runs of zeros and outside the kit's
-       LVS.
-     - ``benches/blocks/coding_headroom.py`` at the four corners and the crossings: least
-       0.501 V at slow_hot, 0.465 V at the fast crossing. ``headroom`` in sign-off.
+     - Not fixed in the main line, which keeps the first cut's core. A second cut with
+       200 mV latches, a bleed on every pair's emitter node and levels set by common
+       resistors reached 0.501 V at slow_hot and 0.465 V at the fast crossing, but took
+       the channel's slow_hot eye to 53 % and missed the 420 mV calibrated rows, so it was
+       not adopted. A Schottky or resistor level shift in the latch feedback was planned
+       and reviewed (K1 to K6) and not built. The attempts are recorded in
+       ``doc/plans/coding-core.md``.
+     - Open, in ``signoff/pending`` under vce_min. ``headroom`` in sign-off.
    * - C7
      - Comparator HBTs below 0.5 V: the preamplifier cascodes whenever the pair is fully
        steered, and the latch devices.
