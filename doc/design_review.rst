@@ -218,6 +218,37 @@ circuits.
      - The README's command fails.
      - ``make sim`` and ``make test`` install the Python packages they import first.
      - ``.ci/run`` in a fresh clone.
+   * - C1
+     - The middle symbol did not settle within the bit: exits from +1 or -1 into 0 took
+       21 ps from 20 to 80 %, and 0.21 to 0.26 Vpp of ripple stood on runs of middle
+       symbols (typical).
+     - Blocks the middle-level rows.
+     - Stiffer cascode bases (2 pF, 1 mA followers) in the second cut of the output
+       stage. The degenerated switch pair and the cascoded mod DAC of the plan were not
+       built (D2, D3). Latch B was aligned with y in the encoder's second cut (27 fF on its
+       outputs), which is not in the main line.
+     - Rows middle_offset and middle_ripple, open in ``signoff/pending``.
+   * - C2
+     - The held level sat 13 to 16 mV above the data mean with no mismatch.
+     - Risks cal_error.
+     - In hold, 3 of the 5 hold-pair instances a side collect from the loads, so each load
+       carries the middle state's current. Its only figure (-32.7 mV) was read before the
+       blocks settled, so the case is not closed.
+     - ``wakeup`` (cal_error).
+   * - C3
+     - Offsets moved the middle state more than hold, about 12 mV sigma per arm.
+     - Risks cal_error_mismatch.
+     - Not fixed: the degenerated pair that would halve the gain near balance waits for a
+       rail that regulates at slow_cold.
+     - ``wakeup`` under mismatch (cal_error_mismatch).
+   * - C4
+     - Code 0 with half gave 416 to 421 mV, so a 420 mV target had no room.
+     - Risks cal_error at 420 mV.
+     - 0.05 mA standing current, ``half`` gated off at code 0 on each arm, and a trim
+       target of 1.585 V. The floor is 396 to 406 mV, half a step or more under 420 mV at
+       every corner and crossing.
+     - ``benches/blocks/outstage_steps.sp`` at every corner and crossing; ``wakeup`` at
+       420 mV.
    * - C5
      - The comparator starved at wake-up: ``on_hv`` rose only through a 0.3/2 um keeper,
        the latch's off clock switch left ``tracke`` or ``holde`` floating, and three
@@ -249,6 +280,27 @@ circuits.
        outputs met 0.5 V in the comparator's own bench (least 0.511 V at slow_hot), but
        stopped the channel's trim in the latch follower, so the first comparator stays.
      - Open, in ``signoff/pending`` under vce_min.
+   * - C8
+     - The predriver data pair reached 1.746 V in data at slow_cold.
+     - Blocks vce_max.
+     - The data-pair bases are lifted 0.25 V above their input followers by 0.2 mA into
+       1.25 kohm, bypassed by a MIM capacitor.
+     - ``benches/blocks/drive_headroom.py`` (1.444 V at slow_cold, DC); ``headroom``.
+   * - C9
+     - At fast MOS, bcs HBTs and wcs passives (100 C, low rails) the swing was 1.868 V at
+       mod code 0 and an output cascode fell to 0.216 V: the NMOS mirrors' Vds mismatch
+       made the DAC 25 to 29 % high.
+     - Blocks swing and vce_min at that crossing.
+     - DAC currents from a reference that tracks the back-termination, Vds-matched
+       entry and cells, and a wider mod range.
+     - Channel at fast_devices_slow_passives by hand: 1.562 V, 0 errors, eyes 77 and
+       79 %; ``drive_headroom`` there: least 0.512 V.
+   * - C10
+     - At slow MOS, wcs HBTs and bcs passives (0 C, high rails) the cascode-gate follower
+       reached 1.667 V.
+     - Blocks vce_max at that crossing.
+     - A 700 ohm resistor in its collector.
+     - ``drive_headroom`` at slow_devices_fast_passives: 1.284 V.
 
 Review of the second cut's coding-core plan
 -------------------------------------------
@@ -300,3 +352,64 @@ was built. The findings, and what was done with each:
      - Reliability.
      - The shift was not built.
      - None needed.
+
+Review of the second cut's output-stage plan
+--------------------------------------------
+
+The plan for the second cut of the predriver and output stage was reviewed before it was
+built. The findings, and what was done with each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The DAC error at the crossings comes from the NMOS mirrors' Vds mismatch (entry
+       diode at 0.197 V against its copy at 0.343 V), not from the PMOS doubler: the mod
+       base cell gave 13.50 mA for 10.5 mA at the hot crossing.
+     - Blocks swing and the calibration range at the crossings.
+     - Entry diode under an HV cascode like its copy, bias cells' gate stack ending in a
+       replica of the reference diode. Entry and copy now within -3.4 to 8.5 mV.
+     - ``benches/blocks/outstage_steps.sp`` at every corner and crossing.
+   * - D2
+     - The 5.9 kohm Vbe multiplier raises the drive by 20 to 50 mV, not 80 mV, because its
+       feed has too little Vds, which starves the cascoded mod DAC.
+     - Blocks the DAC cascode's headroom.
+     - The raise and the cascoded DAC were dropped.
+     - ``benches/blocks/drive_headroom.py``.
+   * - D3
+     - At slow_cold the rail cannot reach 2.56 Vbe under a 2.375 V feed, so the tail sits
+       at 0.21 to 0.33 V.
+     - Blocks the cascoded DAC at slow_cold.
+     - As D2. The switch emitters measure 0.186 to 0.266 V at slow_cold, which leaves the
+       uncascoded mod cells at the edge of saturation.
+     - ``drive_headroom`` at slow_cold.
+   * - D4
+     - The middle-level budget counted each offset on one arm: three sigma is 30 mV
+       differential, and 67 mV with latch B not aligned, against 40 mV.
+     - Blocks middle_offset until latch B is aligned.
+     - Budget redone with both arms. Latch B's alignment is not in the main line.
+     - Row middle_offset.
+   * - D5
+     - The ripple estimate (0.11 to 0.13 Vpp) exceeds the 0.12 Vpp limit while latch B is
+       not aligned.
+     - Blocks middle_ripple.
+     - As D4.
+     - Row middle_ripple.
+   * - D6
+     - With ``half`` off at code 0 a 420 mV target at slow_hot settles a whole step low,
+       38 mV with the linear budget.
+     - Risks cal_error_mismatch.
+     - The floor lies at least half a step under 420 mV at every corner (3.1 mV spare at
+       slow_hot).
+     - ``outstage_steps``; ``wakeup`` at 420 mV.
+   * - D7
+     - The mod cells cannot run at 5 uA/um on nref, which sets 10 uA/um.
+     - Risks the mod current and the held level.
+     - Cells kept at 10 uA/um; the gate load on nref fell from 2100 to 1960 um.
+     - Netlist; ``outstage_steps``.
