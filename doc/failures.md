@@ -168,3 +168,81 @@ a start 3 ns after the edge, while a start 2 ns after it ran through (13.3 mV). 
 is the kit's self-heating model failing in a Newton iteration, not a circuit state we can
 see, so the bench keeps the 2 ns start and the follower stays at 10 uA. A wake-up run that
 stops is a failed run, and the row then stands open.
+
+## Predriver and output stage, second cut
+
+**The DC sweep deck printed no figures.** This ngspice refuses `min()` with more than two
+arguments, and the last `print` named a vector of the first run's plot, so an 8-minute
+sweep at slow_hot printed nothing. The deck now compares in pairs and prints only vectors
+of the current plot.
+
+**A loop of `op` runs lost its results.** Each `op` opens a new plot, and vectors made with
+`let` vanished between them. The step deck (`outstage_steps.sp`) steps the codes in one
+transient instead.
+
+**A mod range sized for rppd alone was too narrow.** The mod cells sit at the switch
+emitters, not at the reference diode's Vds, and the swing at code 0 came out 1.834 V at
+fast MOS, bcs HBTs and wcs passives. The DAC is now 11.2 mA plus 0.56 mA a step, which
+gives 1.456 V at code 0 there.
+
+**2 mA cascode-base followers pushed the idle cascode over 1.6 V.** Their larger Vbe gave
+1.615 V at fast_cold and 1.61 V at slow_cold at code 0. 1 mA followers of Nx=10 with a
+9 x Rbt generator and a 0.01 mA offset give 1.544 and 1.561 V, and the loaded cascode keeps
+0.537 V at slow_hot.
+
+**Two instance names clashed.** The new lift resistors were first named like the load
+resistors, and ngspice stopped with 'device already exists'.
+
+**The predriver data pair sat at 1.69 V at slow_cold.** A 0.25 V lift of its bases brings
+it to 1.444 V (DC). The raise of the drive and the cascoded mod DAC of the plan were
+dropped, because the Vbe-multiplier rail cannot regulate at slow_cold (review D2 and D3),
+which leaves the switch emitters at 0.186 to 0.266 V there.
+
+## Drawn core
+
+**LVS refused the estimated wire loads.** The cells keep their loads in an `Xwires`
+instance, which LVS reads as ideal elements. `make layout` writes an empty wire
+subcircuit (`build/layout/NAME_unwired.spice`), which is the drawn cell's second
+schematic file.
+
+**DRC at the HV PMOS well tap (NW.e1).** The tap needs 0.62 um of NWell around it inside
+ThickGateOx, which the script now draws.
+
+**DRC between neighbouring drops (M3.b, M3.e) and at via pads (M4.b, M4.d, M5.b).** Drops
+0.65 um apart failed the wide-metal rules. The script checks every pin column against both
+drop widths plus 0.25 um, moves single-finger source pins past the drain, draws Metal4
+pads at the track width, and keeps the MIM's top-plate lead clear of the spines.
+
+**Asymmetric clock tracks.** The first placement gave the precoder's gateshiftn 26.9 fF
+against 12.4 fF on gateshiftp, and 8.6 ps of adder skew at typical where the schematic
+gives 2.4 ps, because the master's track device and the slave's hold device sat at
+opposite ends of the row. Mirroring the latch order brought it to 2.8 ps.
+
+**Coupling between tracks.** Tracks 0.4 um apart coupled 12 to 15 fF, and both blocks
+extracted gave 7.5 ps of skew at slow_hot (split +0.9 and -5.4 ps by edge direction).
+A 1.2 um track pitch gave 4.47 ps against 3.11 ps on the schematic. Tails and bleeds in
+the latch rows lengthened the y and clock tracks and made it worse, and 120 um of Metal4
+on latch B's outputs took the skew from 5.0 to 9.5 ps. The skew stays above 3 ps.
+
+**The coding rows do not catch a clock-wire slip.** A misplaced clock pair (skew 11.4 ps,
+eyes 83 %), 100 fF on both gateshift lines (17 ps) and 50 fF on gp and gn (8.8 ps) all
+kept 0 errors at slow_hot, so the planted layout fault is one that LVS catches.
+
+## Coding core, second cut (not in the main line)
+
+**Bleeds wrote the input into the held state.** With 0.13 mA on the precoder's data pairs
+the coding bench gave 51 errors at the slow crossing (bcs passives, 0 C), because the
+gated clock's pulses reached only 100 to 120 mV and the bleed wrote the master into the
+slave between them. 50 uA holds the state.
+
+**A 150 mV gated clock did not steer the latches** (18 errors in 33 bits at typical). The
+gates keep 300 mV.
+
+**The comparator's headroom change stopped the channel.** A divided cascode base, lower
+latch swing and filtered preamplifier outputs kept every comparator HBT above 0.5 V in
+its own bench, but stopped the channel's trim at 68.3 ns in the latch follower `xefm`,
+so the first comparator was kept.
+
+**The second cut cost the eye at slow_hot.** See the coding-core record in
+`doc/plans/coding-core.md`: 53 % eyes at slow_hot with the extracted core and 46 % at the
+420 mV codes, so it was not adopted.
