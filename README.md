@@ -18,93 +18,103 @@ outp/outn ── rppd divider ── comparator (x2) ── bias_cal ── bias
 
 ## Results
 
-All figures below come from one `signoff run signoff/sugrix.toml`, made by `.ci/run` in a
-fresh clone of commit 4515b14, and every one is from the schematic (block netlists with
-estimated wire loads, no layout). The worst value over the corners is given, with where it
-falls. Rows marked open stand in `signoff/pending` with their reasons.
+@@RESULTS@@
 
-| Row | Limit | Worst (schematic) | Where | Status |
-|---|---|---|---|---|
-| PRBS7 errors at 25 Gb/s, typical | 0 | 0 of 127 | typical | met |
-| PRBS7 errors at 25 Gb/s, every corner | 0 | 0 of 127 | all four corners | met |
-| Upper sub-eye opening | at least 50 % | 76.9 % | slow_hot | met |
-| Lower sub-eye opening | at least 50 % | 77.8 % | slow_hot | met |
-| Sub-eye openings under mismatch (4 samples) | at least 50 % | 88.7 % | typical, sample 2 | met |
-| Differential swing at the EAM | 1.472 to 1.728 V | 1.545 to 1.675 V | slow_hot, fast_cold | met |
-| Power at 25 Gb/s, mid bias code | at most 650 mW | 268 mW | typical | met |
-| Power-down current at 100 C | at most 200 uA | 162 uA | fast_cold (42 uA at slow_hot) | met |
-| Calibrated level error | at most 35 mV | 31.5 mV in 9 of 12 runs; 3 runs give no value | slow_cold, 420 mV | open |
-| Calibrated level error under mismatch (12 samples) | at most 35 mV | 75.1 mV | typical, 420 mV, sample 1 | open |
-| Enable to calibrated output | at most 300 ns | 112.6 ns in 9 of 12 runs | slow_hot, 900 mV | open |
-| Comparator offset (stretch, reported) | none | 2.83 mV sigma | typical, 8 samples | reported |
-| Least HBT Vce | at least 0.5 V | 0.386 V | slow_hot | open |
-| Greatest HBT Vce | at most 1.6 V | 1.693 V | slow_cold | open |
-| PRBS7 errors at 28 Gb/s (stretch) | 0 | 0 | typical | met |
-| Crossing level off ideal (stretch) | at most 5 % | 28.2 % | typical | missed |
-| Errors, eyes and swing at the calibrated codes for 420 and 900 mV | as above | 0 errors, 74.2 %, 1.514 to 1.547 V | slow_hot | met |
-| Level error with 420 mV on arm p and 900 mV on arm n | at most 35 mV | 13.1 mV | slow_hot | met |
-| Model agreement, logic bench, reset test, flow slack and routing | | not built yet | | open |
+## The drawn core
 
-The three wake-up runs without a value (typical 660 mV, fast_cold 420 mV, slow_cold
-900 mV) stop with 'timestep too small' in a low-current HBT of the comparator as it powers
-up (see `doc/failures.md`). The channel bench also prints the trimmed mod code (5 at
-typical, 1 at slow_hot, 8 at slow_cold and fast_cold), the bias codes used, Rbt as the
-trim reads it and the latency. The eye at typical is in `doc/eye_typical.png`, drawn by
-`python3 benches/channel.py --corner typical --plot FILE` with the cells of commit 4515b14
-(schematic; that run gave the same figures as the signoff run: 0 errors, 90.7 % and
-91.8 %, 1.589 Vpp). It is folded over two bits, and the sampling instant sits at 20 ps and
-60 ps.
+The precoder and the encoder are drawn by one gdstk script, `layout/core.py`, which `make`
+runs. A placement table lists each block's instances row by row, and the sizes and
+connections come from the cell netlists, so a size change needs no edit. The HBTs are the
+kit's npn13G2 cell from `sg13g2_pr.gds`, unrotated, and the MOS devices, rppd resistors
+and MIM capacitors are drawn by the script. Every terminal rises on Metal3 to its net's
+Metal4 track in the channel above its row, and Metal5 spines join a net's tracks across
+the channels. The two halves of each differential pair run side by side, and the latch
+pairs are placed in common centroid, with master and slave (and latches A and B)
+mirrored so that both gated-clock lines see the same wiring. Every port is labelled on
+Metal4 in the top cell.
 
-![Eye at the EAM, typical, schematic](doc/eye_typical.png)
+`signoff/precoder.toml` and `signoff/encoder.toml` judge each drawn block alone: zero
+errors in the kit's KLayout DRC deck, an LVS match, and the `coding` bench (PRBS7 at
+25 Gb/s through the input buffer, precoder and encoder, the drawn block extracted, the
+other two as schematics, symbols at the adder output decoded by magnitude). In
+`signoff/sugrix.toml` both blocks carry their layout, so every channel row runs on the
+extracted core, and the wiring between the coding blocks is an estimated load in
+`cells/sugrix.spice` (10 fF on each side of y, 15 fF on each clock line).
 
-### CPU time of each bench
+| Precoder | Encoder |
+|---|---|
+| ![precoder](doc/layout_precoder.png) | ![encoder](doc/layout_encoder.png) |
 
-Wall time of one run on one core, read from the run folders of the same signoff run, with
-eight runs side by side on an 8-core machine. The whole `.ci/run` took about 55 minutes
-there.
+## Crossed corners
 
-| Bench | Corner | Time |
+Beside the four corners of the specification, the benches take four crossings of its
+ranges by name (`--corner NAME`, defined in `sugrix/spice.py`), and `make -j4 crossed`
+runs the channel and headroom benches at all of them. They are run by hand, outside CI.
+
+| Crossing | Process, HBTs, passives | Temperature, rails |
 |---|---|---|
-| channel | typical | 7.4 min |
-| channel | slow_hot | 5.2 min |
-| wakeup | typical, 420 mV | 10.6 min |
-| wakeup | slow_hot, 420 mV | 8.5 min |
-| headroom | typical | 8.5 min |
-| powerdown | typical, 100 C | 1.8 min |
-| comparator | typical, one sample | 1.4 min |
+| fast_hot_low | ff, bcs, bcs | 100 C, low |
+| fast_devices_slow_passives | ff, bcs, wcs | 100 C, low |
+| slow_devices_fast_passives | ss, wcs, bcs | 0 C, high |
+| slow_cold_high | ss, wcs, wcs | 0 C, high |
+
+The first cut failed at two crossings: at fast_devices_slow_passives the DAC ran 25 to
+29 % high (swing 1.868 V at mod code 0, an output cascode at 0.216 V), and at
+slow_devices_fast_passives the cascode-gate follower reached 1.667 V. The second cut of
+the output stage mends both (review cases C9 and C10 in `doc/design_review.rst`). The
+channel bench on the schematic of the main line's cells, run by hand at each corner and
+crossing, gave:
+
+| Corner | Mod code | Errors | Eyes (%) | Swing (V) | Middle offset (%) | Ripple (%) |
+|---|---|---|---|---|---|---|
+| fast_devices_slow_passives | 2 | 0 | 76.9, 78.9 | 1.562 | 5.5 | 33.7 |
+| slow_devices_fast_passives | 12 | 0 | 90.1, 91.0 | 1.566 | 9.5 | 35.2 |
+| slow_cold_high | 6 | 0 | 85.8, 88.0 | 1.636 | 8.5 | 41.8 |
+| fast_hot_low | | stopped | | | | |
+
+At fast_hot_low the channel bench stopped 6.6 ns into its trim with 'timestep too small'
+in the comparator's latch follower, the same failure of the kit's self-heated HBT model
+that stops some wake-up runs. It stands in `signoff/pending` as `crossed-fast-hot-low`.
+The DC sweep of every predriver and output-stage HBT kept 0.512 to 1.580 V at the two
+mended crossings. The coding core's own bench at the fast crossing found its latch pairs
+at 0.40 V (first cut), which is part of the vce_min row's open item. The headroom bench
+of the whole channel was not run at the crossings.
+
+@@CPU@@
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make sim` | Runs the channel bench at the typical corner (`CORNER=slow_hot` for another) and writes the eye plot to `build/eye_typical.png`. It takes about 8 minutes on one core. |
-| `make test` | Runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. |
+| `make` | Synthesises `bias_cal` with Yosys into `build/bias_cal.spice` and draws the core into `build/layout/` |
+| `make sim` | Installs the Python packages, then runs the channel bench at the typical corner (`CORNER=slow_hot` for another) and writes the eye plot to `build/eye_typical.png` (about 8 minutes on one core) |
+| `make test` | Installs the Python packages, runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make pictures` | Draws the layout pictures in `doc/` |
+| `make -j4 crossed` | Channel and headroom benches at the four crossings (about an hour on four cores) |
+| `make mismatch-slow-hot` | The wake-up bench over 30 mismatch samples at slow_hot for 420 and 900 mV, judged at 3 sigma against 35 mV (about ten core-hours) |
+| `make blocks` | The block benches in `benches/blocks/` at one corner |
 
-`make` alone synthesises `bias_cal` with Yosys and writes its SPICE netlist to
-`build/bias_cal.spice`, which the wake-up and power-down benches include. `make sizing`
-writes the npn13G2 and MOS sizing tables into `build/sizing/`, and `make blocks` runs the
-block benches in `benches/blocks/` at one corner (`CORNER=slow_hot`, say).
-
-The project needs `signoff`, the sign-off command installed on this machine kind, as well
-as ngspice, Yosys and the SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python
-packages (numpy, pytest, matplotlib) and calls `make test`. Only a run whose last line is
-`SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the verdict is
-`SIGNOFF OPEN`.
+On a fresh machine `make sim` runs the main job and `make test` the tests, and each
+installs what it imports. The project needs `signoff`, the sign-off command installed on
+this machine kind, and ngspice with its shared library, Yosys, KLayout, Magic, Netgen
+and the SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is
+signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block, and `sugrix.spice`, the channel that instantiates them with the logic |
-| `cells/wires/` | Each block's estimated wire loads, kept apart so they can go when the block is drawn |
+| `cells/wires/` | Each block's estimated wire loads, which a drawn block drops |
+| `layout/` | The gdstk script of the drawn core and its picture script |
 | `rtl/` | `bias_cal.sv`, its Yosys script and the JSON-to-SPICE netlist writer |
-| `benches/` | The channel's benches: `channel.py`, `headroom.py`, `wakeup.py`, `powerdown.sp`, `comparator.sp`, and the fixture with the reference mirror and EAM arms |
+| `benches/` | The channel's benches: `channel.py`, `headroom.py`, `wakeup.py`, `coding.py`, `powerdown.sp`, `comparator.sp`, `mismatch.py`, and the fixture with the reference mirror and EAM arms |
 | `benches/blocks/` | Block benches used while designing |
-| `sugrix/` | Measurement code: PRBS7, the bit-true precoder and encoder, the eye and error count, the DC trim, ngspice runs |
+| `sugrix/` | Measurement code: PRBS7, the bit-true precoder and encoder, the eye, middle level and error count, the DC trim, ngspice runs and sessions |
 | `sizing/` | Scripts that build the gm/ID, fT, Vbe and CML delay tables |
-| `signoff/` | The configuration, the locked limits and the list of open items |
+| `signoff/` | The configurations, the locked limits and the list of open items |
 | `tests/` | pytest tests, synthetic waveforms in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | The design review table and the notes on design failures |
+| `doc/` | The design review, the notes on design failures, the plans of the second cut, and the plots |
 
 ## How the benches drive the channel
 
@@ -139,7 +149,9 @@ back and compared.
 The mod code is chosen by one DC rule on that loaded circuit (`sugrix.trim`): with `hold`
 high, Rbt is read from the held levels at bias codes 0 and 16 at mod code 8, Imod from
 the held level at each mod code with bias code 0, and the code whose 2 x Rbt x Imod is
-nearest 1.6 V is taken. The wake-up bench cannot set the bias codes, which `bias_cal`
+nearest 1.585 V is taken. The aim sits 1 % under 1.6 V so that the range floor (bias
+code 0, `half` gated off there) stays half a step under a 420 mV target with a 3.6 % mod
+step. The wake-up bench cannot set the bias codes, which `bias_cal`
 drives, so it holds the calibration clock still after `en` (codes 0 under `hold`) while
 the mod code steps, then gives seven clock edges, which bring `bias_cal` to its first
 trial, code 16 on both arms. Each bench prints `modcode`.
