@@ -67,7 +67,7 @@ def plot(path, times, volts, period, result, corner, netlist):
     axes.plot(phase[keep] * 1e12, volts[keep], ",", color="tab:blue", alpha=0.6)
     axes.set_xlabel("time in two bits (ps)")
     axes.set_ylabel("differential EAM voltage (V)")
-    axes.set_title(f"Sugrix eye at the EAM, {corner}, {netlist}")
+    axes.set_title(f"Sugrix eye at the EAM, {corner}, {netlist}", fontsize=10)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
@@ -118,7 +118,7 @@ def main():
     bench.figure("power_mw", power * 1e3)
     bench.figure("latency_ps", result.delay * 1e12)
     if args.plot:
-        netlist = "precoder and encoder extracted" if args.extracted else "schematic"
+        netlist = "core extracted" if args.extracted else "schematic"
         plot(args.plot, times, volts, period, result, setting.corner, netlist)
 
 
