@@ -18,7 +18,58 @@ outp/outn ── rppd divider ── comparator (x2) ── bias_cal ── bias
 
 ## Results
 
-@@RESULTS@@
+All figures below come from one `signoff run` of each configuration, made by `.ci/run`
+in a fresh clone of commit 6d7afc3 on an 8-core machine. In every row of
+`signoff/sugrix.toml` the precoder and encoder are extracted from their layout, and the
+input buffer, predriver, output stage and comparators are schematics with estimated
+wire loads (signoff's own tables call this "on the schematic", since most blocks are).
+The worst value over the corners is given with where it falls. Rows marked open stand in
+`signoff/pending` with their reasons and attempts.
+
+| Row | Limit | Worst (core extracted) | Where | Status |
+|---|---|---|---|---|
+| PRBS7 errors at 25 Gb/s, typical and every corner | 0 | 0 of 127 | all four corners | met |
+| Upper and lower sub-eye opening | at least 50 % | 74.1 %, 71.9 % | slow_hot | met |
+| Sub-eye openings under mismatch (4 samples) | at least 50 % | 90.3 %, 89.1 % | typical | met |
+| Differential swing at the EAM | 1.472 to 1.728 V | 1.530 to 1.717 V | slow_hot, fast_cold | met |
+| Power at 25 Gb/s, mid bias code | at most 650 mW | 270 mW | typical | met |
+| Power-down current at 100 C | at most 200 uA | 190 uA | fast_cold (46 uA at slow_hot) | met |
+| Errors, eyes and swing at the calibrated codes for 420 and 900 mV | as above | 0 errors, 66.3 and 63.9 %, 1.489 V | slow_hot, 420 mV | met |
+| Calibrated level error | at most 35 mV | 2.4 to 12.4 mV in 9 of 12 runs; 3 runs stop | | open |
+| Calibrated level error under mismatch (12 samples) | at most 35 mV | 15.4 to 24.9 mV in 4 runs; 8 runs stop | typical | open |
+| Enable to calibrated output | at most 300 ns | 111.4 ns in 9 of 12 runs | | open |
+| Level error with 420 mV on arm p and 900 mV on arm n | at most 35 mV | the run stops | slow_hot | open |
+| Least HBT Vce | at least 0.5 V | 0.052 V (comparator cascode) | slow_hot | open |
+| Greatest HBT Vce | at most 1.6 V | 1.646 V (idle output cascode, switching) | slow_cold | open |
+| Middle level off the midpoint of the outer levels | at most 5 % | 12.9 % (2.5 % at slow_hot) | fast_cold | open |
+| Ripple in runs of middle symbols | at most 15 % | 95.1 % (62.7 % at slow_hot) | fast_cold | open |
+| Comparator offset (stretch, reported) | none | -5.0 to -0.25 mV over 7 of 8 samples | typical | reported, one run stops |
+| PRBS7 errors at 28 Gb/s (stretch) | 0 | the run stops | typical | not measured |
+| Crossing level off ideal (stretch) | at most 5 % | 32.4 % | typical | missed |
+| Precoder drawn: errors, bits, DRC, LVS | 0, 127, clean, match | 0 of 127, clean, match | all corners | met |
+| Encoder drawn: errors, bits, DRC, LVS | 0, 127, clean, match | 0 of 127, clean, match | all corners | met |
+| Adder skew with the block extracted (project row) | at most 3 ps | 3.34 ps (precoder), 4.21 ps (encoder) | slow_hot | open |
+| Model agreement, logic bench, reset test, flow slack and routing | | not built yet | | open |
+
+The wake-up runs that stop, and the comparator and 28 Gb/s runs, all end in the kit's
+self-heated HBT model ('The temperature limiting function received NaN', then 'timestep
+too small') in the comparator: in the wake-up bench always in arm n's 10 uA latch
+follower `xefm`, 1 to 9 ns into the data phase (`doc/failures.md`). The planted faults
+are caught: the input buffer's swapped data pair by prbs_errors_typical, the precoder's
+schematic slip and the encoder's doubled track transistor by the drawn blocks' LVS.
+
+The channel bench also prints the share of the bit over which both sub-eyes stay open by
+at least 50 % (`open_share_pct`): 29.7 % at slow_hot with the core extracted. The eye at
+slow_hot, drawn by `python3 benches/channel.py --corner slow_hot --extracted precoder
+encoder --plot doc/eye_slow_hot.png` after `signoff extract` of both blocks, gave the
+same figures as the signoff run (0 errors, 74.1 and 71.9 %, 1.530 Vpp). It is folded
+over two bits.
+
+![Eye at the EAM, slow_hot, precoder and encoder extracted](doc/eye_slow_hot.png)
+
+A larger mismatch run at slow_hot (`make mismatch-slow-hot`, 30 samples at 420 and
+900 mV, judged at 3 sigma) is built and was not run: it takes about ten core-hours, and
+with the comparator stop above most of its runs would give no value.
 
 ## The drawn core
 
@@ -80,7 +131,23 @@ mended crossings. The coding core's own bench at the fast crossing found its lat
 at 0.40 V (first cut), which is part of the vce_min row's open item. The headroom bench
 of the whole channel was not run at the crossings.
 
-@@CPU@@
+### CPU time of each bench
+
+Wall time of one run, read from the run folders of the same signoff run, with eight runs
+side by side on the 8-core machine. The whole `.ci/run` took about 80 minutes, against
+an aim of 30: the 25 wake-up runs and the four headroom runs are most of it.
+
+| Bench | Corner | Time |
+|---|---|---|
+| channel | typical | 9.9 min |
+| channel | slow_hot | 7.5 min |
+| wakeup | typical, 660 mV | 11.7 min |
+| wakeup | fast_cold, 900 mV | 13.2 min |
+| headroom | typical | 17.6 min |
+| headroom | fast_cold | 20.1 min |
+| powerdown | typical, 100 C | 2.7 min |
+| comparator | typical, one sample | 1.5 min |
+| coding, precoder or encoder drawn | one corner | 1.1 to 1.9 min |
 
 ## Commands
 
