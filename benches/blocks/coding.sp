@@ -179,5 +179,6 @@ let opening_lower_pct = 100 * opening_lower_mv / spacing_lower_mv
 print upper_mv middle_mv lower_mv spacing_upper_mv spacing_lower_mv
 print opening_upper_mv opening_lower_mv opening_upper_pct opening_lower_pct
 print errors compared polarity
+quit
 .endc
 .end

@@ -71,6 +71,7 @@ def main():
         ".control",
         f"tran 0.5p {STOP}",
         "wrdata headroom.txt " + " ".join(f"v({net})" for net in order),
+        "quit",
         ".endc",
         ".end",
     ]

@@ -105,5 +105,6 @@ let powerdown_divider_ua = divider_off * 1e6
 let powerdown_ua = powerdown_vdd_ua + powerdown_vlogic_ua + powerdown_iref_ua + powerdown_divider_ua
 print active_vdd_ua active_vlogic_ua active_iref_ua active_divider_ua active_ua
 print powerdown_vdd_ua powerdown_vlogic_ua powerdown_iref_ua powerdown_divider_ua powerdown_ua
+quit
 .endc
 .end

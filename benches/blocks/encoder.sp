@@ -158,5 +158,6 @@ let spacing_lower_mv = middle_mv - lower_mv
 let opening_upper_mv = (upper_min - middle_max) * 1e3
 let opening_lower_mv = (middle_min - lower_max) * 1e3
 print upper_mv middle_mv lower_mv spacing_upper_mv spacing_lower_mv opening_upper_mv opening_lower_mv errors compared
+quit
 .endc
 .end

@@ -89,5 +89,6 @@ let idd_pd_ua = idd_down * 1e6
 let iref_pd_ua = iref_down * 1e6
 
 print iref_ua clock_rise_ps clock_fall_ps data_fall_ps data_rise_ps clock_swing_mv data_swing_mv data_high_mv idd_ma idd_stopped_ma idd_pd_ua iref_pd_ua
+quit
 .endc
 .end

@@ -79,5 +79,6 @@ let changes = abs(high[first + 1,last] - high[first,last - 1])
 let toggles = mean(changes) * length(changes)
 let zeros = 13
 print toggles zeros
+quit
 .endc
 .end
