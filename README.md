@@ -87,7 +87,9 @@ Metal4 in the top cell.
 `signoff/precoder.toml` and `signoff/encoder.toml` judge each drawn block alone: zero
 errors in the kit's KLayout DRC deck, an LVS match, and the `coding` bench (PRBS7 at
 25 Gb/s through the input buffer, precoder and encoder, the drawn block extracted, the
-other two as schematics, symbols at the adder output decoded by magnitude). In
+other two as schematics, symbols at the adder output decoded by magnitude). That bench
+still holds `pd` low from an ideal source rather than through a kit buffer, unlike the
+channel benches. In
 `signoff/sugrix.toml` both blocks carry their layout, so every channel row runs on the
 extracted core, and the wiring between the coding blocks is an estimated load in
 `cells/sugrix.spice` (10 fF on each side of y, 15 fF on each clock line).
