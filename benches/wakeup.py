@@ -21,7 +21,6 @@ PATTERNS = 2
 # bits for the pattern to reach the adder before the first window
 LEAD_BITS = 2
 SETTLED = 5e-3
-STEP_LIMIT = 200e-12
 TRIM_CLOCK = 4e-9
 TRIAL_EDGES = 7
 
@@ -81,7 +80,7 @@ def trim(setting, session):
     ends.append(trial_edges[-1] + TRIM_CLOCK / 2 + bench.TRIM_SEGMENT)
     bench.schedule(session, starts + [trial_start], states)
     calibration_clock(session, trial_edges, setting.vlogic)
-    session.transient(bench.TRIM_SEGMENT / 30, ends[-1] + 0.1 * bench.TRIM_SEGMENT, bench.TRIM_SEGMENT / 10)
+    session.transient(bench.TRIM_SEGMENT / 30, ends[-1] + 0.1 * bench.TRIM_SEGMENT, bench.STEP_LIMIT)
 
     levels = bench.sample(session, ["v(outp)", "v(outn)"], ends)
     bench.keep(session, "trim.txt", ["time", "v(outp)", "v(outn)", "v(xdut.bp4)", "v(xdut.bn4)"])
@@ -132,7 +131,7 @@ def main():
     calibration_clock(session, edges_at, setting.vlogic)
     bench.hold_steady(session, {name: bit * setting.vlogic for name, bit in zip(bench.CODES[:4], bench.bits_of(modcode, 4))})
     bench.run_clock(session, DATA_PERIOD, start)
-    session.transient(10e-12, stop, STEP_LIMIT)
+    session.transient(10e-12, stop, bench.STEP_LIMIT)
     bench.keep(session, "levels.txt", ["time", "v(outp)", "v(outn)", "v(done)", "v(en)"])
     times = session.vector("time")
     outp, outn = session.vector("v(outp)"), session.vector("v(outn)")

@@ -21,6 +21,9 @@ TRIM_SEGMENT = 3e-9
 CONTROL_EDGE = 100e-12
 TRIM_BIAS_MOD = 8
 TRIM_BIAS_HIGH = 16
+# Longer steps into a control or clock edge stopped the trims and the wake-up data phase
+# with the kit's self-heating NaN in arm n's comparator (fast_hot_low, slow_hot 420 mV).
+STEP_LIMIT = 50e-12
 START_RELEASE = 18e-9
 
 
@@ -169,7 +172,7 @@ def trim_mod_code(setting, session, quiet):
     states = trim_states(setting)
     starts, ends = segment_ends(len(states))
     schedule(session, starts, states)
-    session.transient(TRIM_SEGMENT / 30, ends[-1] + 0.1 * TRIM_SEGMENT, TRIM_SEGMENT / 10)
+    session.transient(TRIM_SEGMENT / 30, ends[-1] + 0.1 * TRIM_SEGMENT, STEP_LIMIT)
     levels = sample(session, ["v(outp)", "v(outn)"], ends)
     keep(session, "trim.txt", ["time", "v(outp)", "v(outn)"])
     code, swings, rbts = choose_mod_code(setting, levels)
