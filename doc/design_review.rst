@@ -256,9 +256,11 @@ circuits.
      - Blocks cal_error and cal_time.
      - An inverter on vdd drives ``on_hv`` from ``off_hv``, and 1 uA from ``bias`` bleeds
        each of ``tracke`` and ``holde``.
-     - ``wakeup`` at every corner and target. Typical 660 mV and slow_cold 900 mV now run
-       through. Some runs still stop in the latch follower ``xefm`` (``doc/failures.md``),
-       so the case is not closed.
+     - ``wakeup`` at every corner and target. Typical 660 mV and slow_cold 900 mV ran
+       through with this fix, and some runs still stopped in the latch follower ``xefm``.
+       That stop came from steps of 180 ps into a clock edge, not from a starved device
+       (``doc/failures.md``), and the trims and the wake-up transient now step at most
+       50 ps.
    * - C6
      - Coding-core HBTs below 0.5 V at every corner: a cross-coupled device has Vce equal
        to Vbe less the swing, and pairs that were not selected floated one small-current
@@ -278,7 +280,8 @@ circuits.
      - Blocks vce_min.
      - A cascode base divided from the rail, lower latch swing and filtered preamplifier
        outputs met 0.5 V in the comparator's own bench (least 0.511 V at slow_hot), but
-       stopped the channel's trim in the latch follower, so the first comparator stays.
+       stopped the channel's trim in the latch follower. With 50 ps steps the trim runs,
+       but the wake-up at typical and 420 mV still stops, so the first comparator stays.
      - Open, in ``signoff/pending`` under vce_min.
    * - C8
      - The predriver data pair reached 1.746 V in data at slow_cold.

@@ -68,8 +68,8 @@ over two bits.
 ![Eye at the EAM, slow_hot, precoder and encoder extracted](doc/eye_slow_hot.png)
 
 A larger mismatch run at slow_hot (`make mismatch-slow-hot`, 30 samples at 420 and
-900 mV, judged at 3 sigma) is built and was not run: it takes about ten core-hours, and
-with the comparator stop above most of its runs would give no value.
+900 mV, judged at 3 sigma) is built and was not run: its 60 wake-up runs take about 13
+core-hours, which did not fit beside the sign-off runs.
 
 ## The drawn core
 
@@ -123,15 +123,21 @@ crossing, gave:
 | fast_devices_slow_passives | 2 | 0 | 76.9, 78.9 | 1.562 | 5.5 | 33.7 |
 | slow_devices_fast_passives | 12 | 0 | 90.1, 91.0 | 1.566 | 9.5 | 35.2 |
 | slow_cold_high | 6 | 0 | 85.8, 88.0 | 1.636 | 8.5 | 41.8 |
-| fast_hot_low | | stopped | | | | |
+| fast_hot_low | 8 | 0 | 86.6, 88.1 | 1.601 | 7.0 | 67.9 |
 
-At fast_hot_low the channel bench stopped 6.6 ns into its trim with 'timestep too small'
-in the comparator's latch follower, the same failure of the kit's self-heated HBT model
-that stops some wake-up runs. It stands in `signoff/pending` as `crossed-fast-hot-low`.
+At fast_hot_low the channel bench first stopped 6.6 ns into its trim with 'timestep too
+small' in the comparator's latch follower, the failure of the kit's self-heated HBT model
+that also stopped some wake-up runs. It came from long steps into a control edge, and
+with the trims' steps held to 50 ps the bench runs through. That row was run by hand with
+the benches of commit 0d09863 and the precoder and encoder extracted (`--extracted precoder encoder`),
+while the other three rows are schematic runs of the earlier cells.
 The DC sweep of every predriver and output-stage HBT kept 0.512 to 1.580 V at the two
 mended crossings. The coding core's own bench at the fast crossing found its latch pairs
 at 0.40 V (first cut), which is part of the vce_min row's open item. The headroom bench
-of the whole channel was not run at the crossings.
+of the whole channel was run by hand at fast_hot_low only, on the schematic with the
+benches of commit 0d09863: least Vce 0.133 V on the comparator cascode `xsensen.xcascp`
+(review case C7, open), greatest 1.444 V on the output stage's `xqcf`. It was not run at
+the other three crossings.
 
 ### CPU time of each bench
 

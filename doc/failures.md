@@ -169,6 +169,27 @@ is the kit's self-heating model failing in a Newton iteration, not a circuit sta
 see, so the bench keeps the 2 ns start and the follower stays at 10 uA. A wake-up run that
 stops is a failed run, and the row then stands open.
 
+**The self-heating stop came from long steps into an edge.** The stop follows no circuit
+state. At slow_hot with a 420 mV target the last accepted point before it, 123.82 ns, had
+`xefm` at its normal 10 uA (2.265 V base, 1.600 V emitter), and the next step of 180 ps
+was cut to land on the data clock edge at 124 ns, where every retry failed. With
+self-heating switched off on both followers (selft=0, a diagnostic only) the same stop
+moved to the latch device `xql2`, with the followers' collectors on vdd it stayed in
+`xefm`, and with 1 Tohm from every node to ground (rshunt) it came at 110 ns. The kit's
+model only reports the NaN that the whole solution picked up. The trims and the wake-up
+transient now step at most 50 ps (they allowed 300 and 200 ps), and every case that had
+stopped ran through by hand: slow_hot 420 mV (20.1 mV), slow_hot 900 mV (2.1 mV), typical
+420 mV with the core extracted (7.2 mV), typical 420 mV mismatch seeds 2 and 3 (29.5 and
+18.5 mV), and the channel at fast_hot_low (0 errors, eyes 86.6 and 88.1 %, schematic).
+A wake-up run takes about a minute longer.
+
+**The comparator's headroom change still stops the wake-up.** The divided cascode base and
+the 0.15 V latch of review case C7, retried with 50 ps steps, ran the channel at typical
+(figures unchanged) and the headroom bench at slow_hot, where the least Vce became
+0.261 V in the encoder (`xqgone`) with every comparator HBT above it. The wake-up at
+typical, 420 mV, extracted core, still stopped in `xefm` at 122.4 ns, 5.4 ns into data,
+so the comparator stays at its first cut.
+
 ## Predriver and output stage, second cut
 
 **The DC sweep deck printed no figures.** This ngspice refuses `min()` with more than two
