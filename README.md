@@ -134,10 +134,12 @@ while the other three rows are schematic runs of the earlier cells.
 The DC sweep of every predriver and output-stage HBT kept 0.512 to 1.580 V at the two
 mended crossings. The coding core's own bench at the fast crossing found its latch pairs
 at 0.40 V (first cut), which is part of the vce_min row's open item. The headroom bench
-of the whole channel was run by hand at fast_hot_low only, on the schematic with the
-benches of commit 0d09863: least Vce 0.133 V on the comparator cascode `xsensen.xcascp`
-(review case C7, open), greatest 1.444 V on the output stage's `xqcf`. It was not run at
-the other three crossings.
+of the whole channel was run by hand at two crossings, on the schematic with the benches
+of commit 0d09863. At fast_hot_low it found 0.133 V on the comparator cascode
+`xsensen.xcascp` (review case C7, open) and 1.444 V at most on the output stage's `xqcf`.
+At slow_devices_fast_passives it found 0.248 V on the same cascode and 1.649 V on the idle
+output cascode `xqcp1` while switching, the device of the open vce_max row. It was not
+run at the other two crossings.
 
 ### CPU time of each bench
 
