@@ -260,7 +260,8 @@ circuits.
        through with this fix, and some runs still stopped in the latch follower ``xefm``.
        That stop came from steps of 180 ps into a clock edge, not from a starved device
        (``doc/failures.md``), and the trims and the wake-up transient now step at most
-       50 ps.
+       50 ps. Every corner run and mismatch sample then finished, but the unequal-target
+       run at slow_hot still stops in its trim, so the case is not closed.
    * - C6
      - Coding-core HBTs below 0.5 V at every corner: a cross-coupled device has Vce equal
        to Vbe less the swing, and pairs that were not selected floated one small-current
