@@ -19,7 +19,10 @@ outp/outn ── rppd divider ── comparator (x2) ── bias_cal ── bias
 ## Results
 
 All figures below come from one `signoff run` of each configuration, made by `.ci/run`
-in a fresh clone of commit 6d7afc3 on an 8-core machine. In every row of
+in a fresh clone of commit 202c8e5 on an 8-core machine. That run's verdict for the
+channel was SIGNOFF FAIL, because the unequal-target row stopped while it was not yet on
+the pending list; the list now holds it, and the later commits change only the list and
+the documents. In every row of
 `signoff/sugrix.toml` the precoder and encoder are extracted from their layout, and the
 input buffer, predriver, output stage and comparators are schematics with estimated
 wire loads (signoff's own tables call this "on the schematic", since most blocks are).
@@ -35,15 +38,15 @@ The worst value over the corners is given with where it falls. Rows marked open 
 | Power at 25 Gb/s, mid bias code | at most 650 mW | 270 mW | typical | met |
 | Power-down current at 100 C | at most 200 uA | 190 uA | fast_cold (46 uA at slow_hot) | met |
 | Errors, eyes and swing at the calibrated codes for 420 and 900 mV | as above | 0 errors, 66.3 and 63.9 %, 1.489 V | slow_hot, 420 mV | met |
-| Calibrated level error | at most 35 mV | 2.4 to 12.4 mV in 9 of 12 runs; 3 runs stop | | open |
-| Calibrated level error under mismatch (12 samples) | at most 35 mV | 15.4 to 24.9 mV in 4 runs; 8 runs stop | typical | open |
-| Enable to calibrated output | at most 300 ns | 111.4 ns in 9 of 12 runs | | open |
-| Level error with 420 mV on arm p and 900 mV on arm n | at most 35 mV | the run stops | slow_hot | open |
+| Calibrated level error, 420, 660 and 900 mV | at most 35 mV | 19.9 mV (2.1 mV least) | slow_hot, 420 mV | met |
+| Calibrated level error under mismatch (6 samples at 420 and 900 mV) | at most 35 mV | 29.5 mV (11.4 mV least) | typical, 420 mV, sample 2 | met |
+| Enable to calibrated output | at most 300 ns | 111.35 ns | slow_hot, 660 mV | met |
+| Level error with 420 mV on arm p and 900 mV on arm n | at most 35 mV | the run stops in its trim | slow_hot | open |
 | Least HBT Vce | at least 0.5 V | 0.052 V (comparator cascode) | slow_hot | open |
 | Greatest HBT Vce | at most 1.6 V | 1.646 V (idle output cascode, switching) | slow_cold | open |
 | Middle level off the midpoint of the outer levels | at most 5 % | 12.9 % (2.5 % at slow_hot) | fast_cold | open |
 | Ripple in runs of middle symbols | at most 15 % | 95.1 % (62.7 % at slow_hot) | fast_cold | open |
-| Comparator offset (stretch, reported) | none | -5.0 to -0.25 mV over 7 of 8 samples | typical | reported, one run stops |
+| Comparator offset (stretch, reported) | none | sample 8 stops, so no figure | typical | not measured |
 | PRBS7 errors at 28 Gb/s (stretch) | 0 | the run stops | typical | not measured |
 | Crossing level off ideal (stretch) | at most 5 % | 32.4 % | typical | missed |
 | Precoder drawn: errors, bits, DRC, LVS | 0, 127, clean, match | 0 of 127, clean, match | all corners | met |
@@ -51,12 +54,15 @@ The worst value over the corners is given with where it falls. Rows marked open 
 | Adder skew with the block extracted (project row) | at most 3 ps | 3.34 ps (precoder), 4.21 ps (encoder) | slow_hot | open |
 | Model agreement, logic bench, reset test, flow slack and routing | | not built yet | | open |
 
-The wake-up runs that stop, and the comparator and 28 Gb/s runs, all end in the kit's
-self-heated HBT model ('The temperature limiting function received NaN', then 'timestep
-too small') in the comparator: in the wake-up bench always in arm n's 10 uA latch
-follower `xefm`, 1 to 9 ns into the data phase (`doc/failures.md`). The planted faults
-are caught: the input buffer's swapped data pair by prbs_errors_typical, the precoder's
-schematic slip and the encoder's doubled track transistor by the drawn blocks' LVS.
+Every wake-up run of the corners and of the mismatch samples now finishes, since the
+trims and the wake-up transient step at most 50 ps (`doc/failures.md`). Three runs still
+stop in the kit's self-heated HBT model ('The temperature limiting function received NaN',
+then 'timestep too small') in the comparator: the unequal-target wake-up run (arm n's
+latch follower `xefm`, 80.1 ns into its trim), comparator bench sample 8 (input device
+`xqs1`) and the 28 Gb/s channel run (arm p's preamplifier cascode `xcascp`). The planted
+faults are caught: the input buffer's swapped data pair by prbs_errors_typical, the
+precoder's schematic slip and the encoder's doubled track transistor by the drawn blocks'
+LVS.
 
 The channel bench also prints the share of the bit over which both sub-eyes stay open by
 at least 50 % (`open_share_pct`): 29.7 % at slow_hot with the core extracted. The eye at
@@ -143,21 +149,29 @@ run at the other two crossings.
 
 ### CPU time of each bench
 
-Wall time of one run, read from the run folders of the same signoff run, with eight runs
-side by side on the 8-core machine. The whole `.ci/run` took about 80 minutes, against
-an aim of 30: the 25 wake-up runs and the four headroom runs are most of it.
+Wall time of one run, read from the run folders of the same signoff run (commit 202c8e5),
+with eight runs side by side on the 8-core machine. The signoff run of the channel took
+84 minutes and the whole `.ci/run` 96, against an aim of 30: the 25 wake-up runs
+(about 60 % of the CPU time) and the four headroom runs are most of it.
 
 | Bench | Corner | Time |
 |---|---|---|
 | channel | typical | 9.9 min |
 | channel | slow_hot | 7.5 min |
-| wakeup | typical, 660 mV | 11.7 min |
-| wakeup | fast_cold, 900 mV | 13.2 min |
-| headroom | typical | 17.6 min |
-| headroom | fast_cold | 20.1 min |
+| channel | fast_cold | 11.0 min |
+| wakeup | typical, 660 mV | 14.2 min |
+| wakeup | slow_hot, 660 mV | 12.3 min |
+| wakeup | fast_cold, 900 mV | 16.6 min |
+| headroom | typical | 25.2 min |
+| headroom | fast_cold | 28.5 min |
 | powerdown | typical, 100 C | 2.7 min |
 | comparator | typical, one sample | 1.5 min |
 | coding, precoder or encoder drawn | one corner | 1.1 to 1.9 min |
+
+Runs by hand at typical and slow_hot, one or two at a time, showed that a still data
+clock and data during the trims and ngspice's KLU solver cut the channel by about 31 %
+and headroom by 17 % with every printed figure unchanged. They are not in the main line
+yet, because no whole run has checked them.
 
 ## Commands
 
