@@ -134,9 +134,10 @@ crossing, gave:
 At fast_hot_low the channel bench first stopped 6.6 ns into its trim with 'timestep too
 small' in the comparator's latch follower, the failure of the kit's self-heated HBT model
 that also stopped some wake-up runs. It came from long steps into a control edge, and
-with the trims' steps held to 50 ps the bench runs through. That row was run by hand with
-the benches of commit 0d09863 and the precoder and encoder extracted (`--extracted precoder encoder`),
-while the other three rows are schematic runs of the earlier cells.
+with the trims' steps held to 50 ps the bench runs through. That row was run by hand on
+the cells of commit 6d370fa with the 50 ps trim step of commit 0d09863, and with the
+precoder and encoder extracted (`--extracted precoder encoder`), while the other three
+rows are schematic runs of the earlier cells.
 The DC sweep of every predriver and output-stage HBT kept 0.512 to 1.580 V at the two
 mended crossings. The coding core's own bench at the fast crossing found its latch pairs
 at 0.40 V (first cut), which is part of the vce_min row's open item. The headroom bench
@@ -170,8 +171,9 @@ with eight runs side by side on the 8-core machine. The signoff run of the chann
 
 Runs by hand at typical and slow_hot, one or two at a time, showed that a still data
 clock and data during the trims and ngspice's KLU solver cut the channel by about 31 %
-and headroom by 17 % with every printed figure unchanged. They are not in the main line
-yet, because no whole run has checked them.
+and headroom by 17 %. Codes, errors and states stayed identical, and the other figures
+moved by less than their noise (Rbt by 0.01 ohm, Vce by 0.01 mV, cal_error by 0.001 mV).
+They are not in the main line yet, because no whole run has checked them.
 
 ## Commands
 

@@ -178,9 +178,9 @@ moved to the latch device `xql2`, with the followers' collectors on vdd it staye
 `xefm`, and with 1 Tohm from every node to ground (rshunt) it came at 110 ns. The kit's
 model only reports the NaN that the whole solution picked up. The trims and the wake-up
 transient now step at most 50 ps (they allowed 300 and 200 ps), and every case that had
-stopped ran through by hand: slow_hot 420 mV (20.1 mV), slow_hot 900 mV (2.1 mV), typical
-420 mV with the core extracted (7.2 mV), typical 420 mV mismatch seeds 2 and 3 (29.5 and
-18.5 mV), and the channel at fast_hot_low (0 errors, eyes 86.6 and 88.1 %, schematic).
+stopped ran through by hand: slow_hot 420 mV (20.1 mV, schematic), and with the core
+extracted slow_hot 900 mV (2.1 mV), typical 420 mV (7.2 mV), typical 420 mV mismatch seeds
+2 and 3 (29.5 and 18.5 mV) and the channel at fast_hot_low (0 errors, eyes 86.6 and 88.1 %).
 A wake-up run takes about a minute longer. In the signoff run of commit 202c8e5 every
 corner run and every mismatch sample finished, but the run with 420 mV on arm p and
 900 mV on arm n (slow_hot) still stopped in `xefm`, 80.1 ns into its trim, so a shorter
@@ -188,7 +188,7 @@ step makes the stop rarer and does not remove its cause.
 
 **The comparator's headroom change still stops the wake-up.** The divided cascode base and
 the 0.15 V latch of review case C7, retried with 50 ps steps, ran the channel at typical
-(figures unchanged) and the headroom bench at slow_hot, where the least Vce became
+(eyes and swing within 0.01 % of the first comparator's, core extracted) and the headroom bench at slow_hot, where the least Vce became
 0.261 V in the encoder (`xqgone`) with every comparator HBT above it. The wake-up at
 typical, 420 mV, extracted core, still stopped in `xefm` at 122.4 ns, 5.4 ns into data,
 so the comparator stays at its first cut.
