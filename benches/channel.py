@@ -50,6 +50,9 @@ def transient(setting, session, modcode, gbps, codes, half):
 
     times = session.vector("time")
     volts = session.vector("v(eamp)") - session.vector("v(eamn)")
+    phases = [(0, START), (START, stop)]
+    print("# power-up, PRBS: " + ", ".join(f"{np.count_nonzero((times >= first) & (times < last))} time points"
+                                           f" in {session.seconds(first, last):.0f} s" for first, last in phases))
     window = (START + LEAD * period, stop)
     power = -sum(bench.mean_current(session, source, *window) * rail
                  for source, rail in (("vvdd", setting.vdd), ("vvcc", setting.vcc), ("vvlogic", setting.vlogic)))

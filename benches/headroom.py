@@ -44,6 +44,7 @@ class Timeline:
         self.data = [0.0, 0]
         self.samples = []
         self.windows = []
+        self.bursts = []
 
     def hold(self, levels, label):
         if levels != self.states[-1]:
@@ -60,6 +61,7 @@ class Timeline:
             self.data += [moment - PERIOD / 2, self.data[-1], moment - PERIOD / 2 + CLOCK_EDGE, bit]
             self.clock += [moment, 0, moment + CLOCK_EDGE, 1, moment + PERIOD / 2, 1, moment + PERIOD / 2 + CLOCK_EDGE, 0]
         self.now = start + len(bits) * PERIOD
+        self.bursts.append((start - PERIOD, self.now + PERIOD))
         if label:
             self.windows.append((start + 2 * PERIOD, self.now, label))
         self.now += PERIOD
@@ -157,6 +159,10 @@ def main():
 
     times = session.vector("time")
     print(f"# time points of the sweep: {len(times)}")
+    bursting = sum(np.count_nonzero((times >= start) & (times < stop)) for start, stop in timeline.bursts)
+    burst_seconds = sum(session.seconds(start, stop) for start, stop in timeline.bursts)
+    print(f"# held states: {len(times) - bursting} time points in {session.seconds(0, timeline.now) - burst_seconds:.0f} s,"
+          f" bursts: {bursting} in {burst_seconds:.0f} s")
     volts = {probe: session.vector(f"v({probe})") for probe in probes}
     differential = session.vector("v(outp)") - session.vector("v(outn)")
 

@@ -84,6 +84,7 @@ def trim(setting, session):
     session.transient(bench.TRIM_SEGMENT / 30, ends[-1] + 0.1 * bench.TRIM_SEGMENT, bench.TRIM_SEGMENT / 10)
 
     levels = bench.sample(session, ["v(outp)", "v(outn)"], ends)
+    print(f"# time points of the trim: {len(session.vector('time'))}")
     bench.keep(session, "trim.txt", ["time", "v(outp)", "v(outn)", "v(xdut.bp4)", "v(xdut.bn4)"])
     codes = bench.sample(session, ["v(xdut.bp4)", "v(xdut.bp3)", "v(xdut.bn4)", "v(xdut.bn3)"], [ends[-2], ends[-1]])
     expected = np.array([[0, 0, 0, 0], [1, 0, 1, 0]])
@@ -123,6 +124,7 @@ def main():
 
     session = setting.session("wakeup", deck(setting, target_p, target_n))
     modcode, _, _ = trim(setting, session)
+    trim_seconds = session.seconds(0, session.stop)
 
     # wake-up from cold rails, the data clock still until done
     start = data_start()
@@ -160,6 +162,7 @@ def main():
 
     phases = [(0, enabled), (enabled, finished), (finished, stop)]
     print("# time points before en, calibrating, in data: " + ", ".join(str(np.count_nonzero((times >= first) & (times < last))) for first, last in phases))
+    print("# seconds in trim, before en, calibrating, in data: " + ", ".join(f"{seconds:.0f}" for seconds in [trim_seconds] + [session.seconds(*phase) for phase in phases]))
     bench.figure("modcode", modcode)
     bench.figure("cal_time_ns", (max(finished, settled) - enabled) * 1e9)
     bench.figure("done_ns", (finished - enabled) * 1e9)

@@ -171,6 +171,7 @@ def trim_mod_code(setting, session, quiet):
     schedule(session, starts, states)
     session.transient(TRIM_SEGMENT / 30, ends[-1] + 0.1 * TRIM_SEGMENT, TRIM_SEGMENT / 10)
     levels = sample(session, ["v(outp)", "v(outn)"], ends)
+    print(f"# trim: {len(session.vector('time'))} time points, {session.seconds(0, session.stop):.0f} s")
     keep(session, "trim.txt", ["time", "v(outp)", "v(outn)"])
     code, swings, rbts = choose_mod_code(setting, levels)
     return code, swings, rbts, levels

@@ -7,6 +7,7 @@ the Python between them reads vectors and alters sources.
 
 import ctypes
 import re
+import time
 from pathlib import Path
 
 import numpy as np
@@ -45,13 +46,14 @@ class Session:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.lines = []
         self.exited = None
+        self.progress, self.stop = [], None
         self.library = ctypes.CDLL(LIBRARY)
         self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.library.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
         self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(_Vector)
         # the callbacks must outlive the session, or ngspice calls freed code
-        self._callbacks = (_SEND_CHAR(self._print), _SEND_STAT(lambda *_: 0), _EXIT(self._exit))
+        self._callbacks = (_SEND_CHAR(self._print), _SEND_STAT(self._status), _EXIT(self._exit))
         self.library.ngSpice_Init.argtypes = [*map(type, self._callbacks)] + [ctypes.c_void_p] * 4
         self.library.ngSpice_Init(*self._callbacks, None, None, None, None)
         for path in sorted((spice.kit() / "osdi").glob("*.osdi")):
@@ -61,6 +63,12 @@ class Session:
 
     def _print(self, text, _ident, _user):
         self.lines.append(text.decode(errors="replace"))
+        return 0
+
+    def _status(self, text, _ident, _user):
+        found = re.match(r"tran: *([\d.]+)%", text.decode(errors="replace"))
+        if found:
+            self.progress.append((time.process_time(), float(found.group(1)) / 100))
         return 0
 
     def _exit(self, status, _unload, _quit, _ident, _user):
@@ -129,7 +137,16 @@ class Session:
         self.command("reset")
 
     def transient(self, step, stop, tmax):
+        self.progress, self.stop = [(time.process_time(), 0.0)], stop
         self.command(f"tran {step:.4g} {stop:.6g} 0 {tmax:.4g} uic")
+        self.progress.append((time.process_time(), 1.0))
+
+    def seconds(self, start, stop):
+        """CPU seconds that the last transient spent from one of its moments to another, read
+        from ngspice's progress reports, which come a few times a second."""
+        clock, share = np.array(self.progress).T
+        moments = np.interp(np.array([start, stop]) / self.stop, np.maximum.accumulate(share), clock)
+        return float(moments[1] - moments[0])
 
     def save_log(self):
         (self.folder / "run.log").write_text("\n".join(self.lines) + "\n")
