@@ -87,7 +87,11 @@ def main():
     gbps = setting.parameter("gbps", 25)
 
     session = setting.session("channel", deck(setting, gbps))
-    modcode, swings, rbts, levels = bench.trim_mod_code(setting, session, lambda: bench.stop_clock(session))
+    def quiet():
+        bench.stop_clock(session)
+        bench.hold_data(session)
+
+    modcode, swings, rbts, levels = bench.trim_mod_code(setting, session, quiet)
     # bias codes at mid scale, or those a calibration to bias_target_mv would choose
     target = setting.parameter("bias_target_mv", 0)
     codes, half = ((BIAS_CODE, BIAS_CODE), 0) if target == 0 else (bench.calibrated_codes(setting, modcode, target, levels), 1)

@@ -220,10 +220,20 @@ def run_clock(session, period, start):
 
 
 def stop_clock(session):
-    """The data clock held low, as while the link idles or calibrates."""
+    """The data clock held low, as while the link idles or calibrates.
+
+    Every corner of a pulse is a breakpoint, after which ngspice restarts from a tiny step even
+    when the level does not move, so the still pulse repeats only after a second."""
     high, low = -0.15, -0.45
-    session.alter("vclockp", "pulse", [low, low, 0, 15e-12, 15e-12, 1e-9, 2e-9])
-    session.alter("vclockn", "pulse", [high, high, 0, 15e-12, 15e-12, 1e-9, 2e-9])
+    session.alter("vclockp", "pulse", [low, low, 0, 15e-12, 15e-12, 1.0, 2.0])
+    session.alter("vclockn", "pulse", [high, high, 0, 15e-12, 15e-12, 1.0, 2.0])
+
+
+def hold_data(session):
+    """The data input held at 0 from the start, so that the stream clocks nothing in during a trim."""
+    high, low = -0.15, -0.45
+    session.alter("vdatap", "pwl", [0, low, 1.0, low])
+    session.alter("vdatan", "pwl", [0, high, 1.0, high])
 
 
 def edges(start, period, levels, edge=15e-12, first=0):
