@@ -69,3 +69,34 @@ def test_long_alter_is_refused_and_short_ones_read_back(tmp_path):
     assert done.returncode != 0
     assert abs(float(done.stdout.split()[0]) - 0.5) < 1e-6
     assert "ngspice keeps 200" in done.stderr
+
+
+def test_seconds_of_a_transient_add_up(tmp_path):
+    done = session(f"""
+        session.load({RC!r})
+        session.transient(1e-12, 20e-9, 1e-12)
+        whole = session.seconds(0, 20e-9)
+        parts = session.seconds(0, 8e-9) + session.seconds(8e-9, 20e-9)
+        print(whole, parts)
+    """, tmp_path)
+    assert done.returncode == 0, done.stderr
+    whole, parts = map(float, done.stdout.split())
+    assert whole > 0 and abs(whole - parts) < 1e-9
+
+
+def test_still_clock_and_data_set_no_breakpoints(tmp_path):
+    inputs = "\\n".join(["* inputs", "vclockp a 0 pulse(0 1 0 15p 15p 1n 2n)", "vclockn b 0 pulse(0 1 0 15p 15p 1n 2n)",
+                         "vdatap c 0 pwl(0 0 1n 1 2n 0)", "vdatan d 0 pwl(0 1 1n 0 2n 1)",
+                         "r1 a 0 1k", "r2 b 0 1k", "r3 c 0 1k", "r4 d 0 1k", ".end"])
+    done = session(f"""
+        from sugrix import bench
+        session.load("{inputs}")
+        bench.stop_clock(session)
+        bench.hold_data(session)
+        session.transient(10e-12, 10e-9, 1e-9)
+        levels = [session.vector(f"v({{node}})") for node in "abcd"]
+        print(len(session.vector("time")), *[float(np.ptp(level)) for level in levels])
+    """, tmp_path)
+    assert done.returncode == 0, done.stderr
+    points, *spans = map(float, done.stdout.split())
+    assert points < 40 and max(spans) == 0
