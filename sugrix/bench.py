@@ -85,7 +85,9 @@ def supplies():
     from these ramps, because the whole channel's operating point does not converge in ngspice."""
     rails = [("vvdd", "vdd", "vdd", "2n"), ("vvcc", "vcc", "vcc", "2n"), ("vvlogic", "vlogic", "vlogic", "1n"), ("vvmaster", "vmaster", "vdd", "2n")]
     lines = [f"{name} {node} 0 pwl(0 0 {rise} {{{value}}})" for name, node, value, rise in rails]
-    return lines + [".option itl4=100", "xiref iref0 iref1 iref2 iref3 iref4 iref5 iref6 vdd vmaster 0 bench_iref",
+    # KLU in place of the build's default Sparse 1.3. Only the linear solver changes, and it
+    # took a sixth off the channel and headroom runs. KLU breaks .noise, so not in noise decks.
+    return lines + [".option itl4=100 klu", "xiref iref0 iref1 iref2 iref3 iref4 iref5 iref6 vdd vmaster 0 bench_iref",
                     "xeamp outp eamp vcc eam_arm", "xeamn outn eamn vcc eam_arm"]
 
 
