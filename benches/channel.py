@@ -50,6 +50,9 @@ def transient(setting, session, modcode, gbps, codes, half):
 
     times = session.vector("time")
     volts = session.vector("v(eamp)") - session.vector("v(eamn)")
+    phases = [(0, START), (START, stop)]
+    print("# power-up, PRBS: " + ", ".join(f"{np.count_nonzero((times >= first) & (times < last))} time points"
+                                           f" in {session.seconds(first, last):.0f} s" for first, last in phases))
     window = (START + LEAD * period, stop)
     power = -sum(bench.mean_current(session, source, *window) * rail
                  for source, rail in (("vvdd", setting.vdd), ("vvcc", setting.vcc), ("vvlogic", setting.vlogic)))
@@ -84,7 +87,11 @@ def main():
     gbps = setting.parameter("gbps", 25)
 
     session = setting.session("channel", deck(setting, gbps))
-    modcode, swings, rbts, levels = bench.trim_mod_code(setting, session, lambda: bench.stop_clock(session))
+    def quiet():
+        bench.stop_clock(session)
+        bench.hold_data(session)
+
+    modcode, swings, rbts, levels = bench.trim_mod_code(setting, session, quiet)
     # bias codes at mid scale, or those a calibration to bias_target_mv would choose
     target = setting.parameter("bias_target_mv", 0)
     codes, half = ((BIAS_CODE, BIAS_CODE), 0) if target == 0 else (bench.calibrated_codes(setting, modcode, target, levels), 1)

@@ -88,7 +88,9 @@ def supplies():
     from these ramps, because the whole channel's operating point does not converge in ngspice."""
     rails = [("vvdd", "vdd", "vdd", "2n"), ("vvcc", "vcc", "vcc", "2n"), ("vvlogic", "vlogic", "vlogic", "1n"), ("vvmaster", "vmaster", "vdd", "2n")]
     lines = [f"{name} {node} 0 pwl(0 0 {rise} {{{value}}})" for name, node, value, rise in rails]
-    return lines + [".option itl4=100", "xiref iref0 iref1 iref2 iref3 iref4 iref5 iref6 vdd vmaster 0 bench_iref",
+    # KLU in place of the build's default Sparse 1.3. Only the linear solver changes, and it
+    # took a sixth off the channel and headroom runs. KLU breaks .noise, so not in noise decks.
+    return lines + [".option itl4=100 klu", "xiref iref0 iref1 iref2 iref3 iref4 iref5 iref6 vdd vmaster 0 bench_iref",
                     "xeamp outp eamp vcc eam_arm", "xeamn outn eamn vcc eam_arm"]
 
 
@@ -174,6 +176,7 @@ def trim_mod_code(setting, session, quiet):
     schedule(session, starts, states)
     session.transient(TRIM_SEGMENT / 30, ends[-1] + 0.1 * TRIM_SEGMENT, STEP_LIMIT)
     levels = sample(session, ["v(outp)", "v(outn)"], ends)
+    print(f"# trim: {len(session.vector('time'))} time points, {session.seconds(0, session.stop):.0f} s")
     keep(session, "trim.txt", ["time", "v(outp)", "v(outn)"])
     code, swings, rbts = choose_mod_code(setting, levels)
     return code, swings, rbts, levels
@@ -222,10 +225,20 @@ def run_clock(session, period, start):
 
 
 def stop_clock(session):
-    """The data clock held low, as while the link idles or calibrates."""
+    """The data clock held low, as while the link idles or calibrates.
+
+    Every corner of a pulse is a breakpoint, after which ngspice restarts from a tiny step even
+    when the level does not move, so the still pulse repeats only after a second."""
     high, low = -0.15, -0.45
-    session.alter("vclockp", "pulse", [low, low, 0, 15e-12, 15e-12, 1e-9, 2e-9])
-    session.alter("vclockn", "pulse", [high, high, 0, 15e-12, 15e-12, 1e-9, 2e-9])
+    session.alter("vclockp", "pulse", [low, low, 0, 15e-12, 15e-12, 1.0, 2.0])
+    session.alter("vclockn", "pulse", [high, high, 0, 15e-12, 15e-12, 1.0, 2.0])
+
+
+def hold_data(session):
+    """The data input held at 0 from the start, so that the stream clocks nothing in during a trim."""
+    high, low = -0.15, -0.45
+    session.alter("vdatap", "pwl", [0, low, 1.0, low])
+    session.alter("vdatan", "pwl", [0, high, 1.0, high])
 
 
 def edges(start, period, levels, edge=15e-12, first=0):
