@@ -39,13 +39,18 @@ blocks:
 	$(PYTHON) benches/blocks/coding_stimulus.py
 	for deck in benches/blocks/*.sp; do $(PYTHON) -m sugrix.spice $$deck --corner $(CORNER) > /dev/null || exit 1; echo "$$deck passed at $(CORNER)"; done
 
-# the channel and headroom benches at the crossings of the specification's ranges, outside CI
-# (make -j4 crossed runs four at a time)
+# the channel, headroom and wake-up benches at the crossings of the specification's ranges,
+# outside CI (make -j4 crossed runs four at a time). The wake-up runs 420 mV at both crossings
+# with slow passives, where Rbt lifts the lowest level that calibration reaches, and 420 and
+# 900 mV at both crossings with fast passives, where the top of the range needs the most current.
 CROSSINGS := fast_hot_low fast_devices_slow_passives slow_devices_fast_passives slow_cold_high
-CROSSED := $(foreach corner,$(CROSSINGS),build/crossed/channel-$(corner).txt build/crossed/headroom-$(corner).txt)
+CROSSED_WAKEUP := fast_hot_low-420 fast_hot_low-900 fast_devices_slow_passives-420 \
+	slow_devices_fast_passives-420 slow_devices_fast_passives-900 slow_cold_high-420
+CROSSED := $(foreach corner,$(CROSSINGS),build/crossed/channel-$(corner).txt build/crossed/headroom-$(corner).txt) \
+	$(foreach run,$(CROSSED_WAKEUP),build/crossed/wakeup-$(run).txt)
 
 crossed: $(CROSSED)
-	grep -H -E "^(errors|eye_|swing_vpp|middle_|modcode|vce_|# vce)" $(CROSSED)
+	grep -H -E "^(errors|eye_|swing_vpp|middle_|modcode|vce_|# vce|cal_)" $(CROSSED)
 
 build/crossed/channel-%.txt: logic packages
 	mkdir -p build/crossed
@@ -54,6 +59,10 @@ build/crossed/channel-%.txt: logic packages
 build/crossed/headroom-%.txt: logic packages
 	mkdir -p build/crossed
 	$(PYTHON) benches/headroom.py --corner $* > $@.part 2>&1 && mv $@.part $@
+
+build/crossed/wakeup-%.txt: logic packages
+	mkdir -p build/crossed
+	run=$*; $(PYTHON) benches/wakeup.py --corner $${run%-*} --target $${run##*-} --folder build/crossed/wakeup-$* > $@.part 2>&1 && mv $@.part $@
 
 # 30 mismatch samples of the wake-up bench at slow_hot, 420 and 900 mV, judged at 3 sigma (hours of CPU)
 mismatch-slow-hot: logic packages
