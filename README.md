@@ -108,7 +108,8 @@ extracted core, and the wiring between the coding blocks is an estimated load in
 
 Beside the four corners of the specification, the benches take four crossings of its
 ranges by name (`--corner NAME`, defined in `sugrix/spice.py`), and `make -j4 crossed`
-runs the channel and headroom benches at all of them. They are run by hand, outside CI.
+runs the channel, headroom and wake-up benches at all of them. They are run by hand,
+outside CI, with every block on its schematic unless a row says otherwise.
 
 | Crossing | Process, HBTs, passives | Temperature, rails |
 |---|---|---|
@@ -120,33 +121,58 @@ runs the channel and headroom benches at all of them. They are run by hand, outs
 The first cut failed at two crossings: at fast_devices_slow_passives the DAC ran 25 to
 29 % high (swing 1.868 V at mod code 0, an output cascode at 0.216 V), and at
 slow_devices_fast_passives the cascode-gate follower reached 1.667 V. The second cut of
-the output stage mends both (review cases C9 and C10 in `doc/design_review.rst`). The
-channel bench on the schematic of the main line's cells, run by hand at each corner and
-crossing, gave:
+the output stage mends both (review cases C9 and C10 in `doc/design_review.rst`).
 
-| Corner | Mod code | Errors | Eyes (%) | Swing (V) | Middle offset (%) | Ripple (%) |
+The channel bench gave these figures. The fast_hot_low row was run on the cells of
+commit 6d370fa with the 50 ps trim step of commit 0d09863 and the precoder and encoder
+extracted (`--extracted precoder encoder`). The other three were run on commit 8a05719,
+whose cells are those of 6d370fa, on the schematic.
+
+| Crossing | Mod code | Errors | Eyes (%) | Swing (V) | Middle offset (%) | Ripple (%) |
 |---|---|---|---|---|---|---|
-| fast_devices_slow_passives | 2 | 0 | 76.9, 78.9 | 1.562 | 5.5 | 33.7 |
-| slow_devices_fast_passives | 12 | 0 | 90.1, 91.0 | 1.566 | 9.5 | 35.2 |
-| slow_cold_high | 6 | 0 | 85.8, 88.0 | 1.636 | 8.5 | 41.8 |
 | fast_hot_low | 8 | 0 | 86.6, 88.1 | 1.601 | 7.0 | 67.9 |
+| fast_devices_slow_passives | 2 | 0 | 78.0, 79.5 | 1.559 | 5.3 | 54.3 |
+| slow_devices_fast_passives | 12 | 0 | 89.7, 91.0 | 1.560 | 9.4 | 51.4 |
+| slow_cold_high | 6 | 0 | 86.3, 89.0 | 1.631 | 8.2 | 64.1 |
 
-At fast_hot_low the channel bench first stopped 6.6 ns into its trim with 'timestep too
-small' in the comparator's latch follower, the failure of the kit's self-heated HBT model
-that also stopped some wake-up runs. It came from long steps into a control edge, and
-with the trims' steps held to 50 ps the bench runs through. That row was run by hand on
-the cells of commit 6d370fa with the 50 ps trim step of commit 0d09863, and with the
-precoder and encoder extracted (`--extracted precoder encoder`), while the other three
-rows are schematic runs of the earlier cells.
-The DC sweep of every predriver and output-stage HBT kept 0.512 to 1.580 V at the two
-mended crossings. The coding core's own bench at the fast crossing found its latch pairs
-at 0.40 V (first cut), which is part of the vce_min row's open item. The headroom bench
-of the whole channel was run by hand at two crossings, on the schematic with the benches
-of commit 0d09863. At fast_hot_low it found 0.133 V on the comparator cascode
-`xsensen.xcascp` (review case C7, open) and 1.444 V at most on the output stage's `xqcf`.
-At slow_devices_fast_passives it found 0.248 V on the same cascode and 1.649 V on the idle
-output cascode `xqcp1` while switching, the device of the open vce_max row. It was not
-run at the other two crossings.
+The headroom bench names the least and greatest HBT Vce over every data state, every bias
+code at the trimmed mod code and its neighbours, and 25 Gb/s switching. The fast_hot_low
+and slow_devices_fast_passives rows were run with the benches of commit 0d09863, the
+other two on commit 8a05719.
+
+| Crossing | Least Vce | Device | Greatest Vce | Device |
+|---|---|---|---|---|
+| fast_hot_low | 0.133 V | comparator cascode `xsensen.xcascp` | 1.444 V | output stage `xqcf` |
+| fast_devices_slow_passives | 0.038 V | comparator cascode `xsensen.xcascp` | 1.455 V | output switch `xqsn1`, switching |
+| slow_devices_fast_passives | 0.248 V | comparator cascode `xsensen.xcascp` | 1.649 V | idle output cascode `xqcp1`, switching |
+| slow_cold_high | 0.118 V | comparator cascode `xsensen.xcascp` | 1.645 V | idle output cascode `xqcn1`, switching |
+
+The least Vce falls on the comparator's preamplifier cascode at every crossing, the
+device of the open vce_min row (review case C7), and the least of all, 0.038 V, lies
+below the 0.052 V of the four corners. The greatest Vce at the two cold crossings falls
+on the idle output cascode while the other arm switches, the device of the open vce_max
+row. Earlier block runs at the crossings found the coding core's latch pairs at 0.40 V at
+the fast crossing (its own headroom bench), part of the same vce_min item, and kept every
+predriver and output-stage HBT within 0.512 to 1.580 V in the DC sweep at the two mended
+crossings.
+
+The wake-up bench ran on commit 8a05719 at 420 mV at every crossing and at 900 mV at
+the two with fast passives. Calibration finished 111.2 to 111.3 ns after `en` in every
+run that finished.
+
+| Crossing | Target | Mod code | Level error |
+|---|---|---|---|
+| fast_hot_low | 420 mV | 8 | 10.2 mV |
+| fast_hot_low | 900 mV | 8 | 9.5 mV |
+| fast_devices_slow_passives | 420 mV | 2 | the run stops |
+| slow_devices_fast_passives | 420 mV | 12 | 5.5 mV |
+| slow_devices_fast_passives | 900 mV | 12 | 4.2 mV |
+| slow_cold_high | 420 mV | 6 | 19.3 mV |
+
+At fast_devices_slow_passives the wake-up finished its calibration and stopped 3 ns into
+data (120.0 ns, as the calibration clock falls), with 'timestep too small' in arm n's
+comparator follower `xefm`, the failure of the kit's self-heated HBT model described in
+`doc/failures.md`. This case is listed in `signoff/pending`.
 
 ### CPU time of each bench
 

@@ -193,6 +193,15 @@ the 0.15 V latch of review case C7, retried with 50 ps steps, ran the channel at
 typical, 420 mV, extracted core, still stopped in `xefm` at 122.4 ns, 5.4 ns into data,
 so the comparator stays at its first cut.
 
+**The unequal-target stop went with the faster benches, and another came at a crossing.**
+With the data clock and data held still during the trims (no pulse breakpoints) and KLU
+as the linear solver, the run with 420 mV on arm p and 900 mV on arm n at slow_hot
+finished its trim and gave 14.9 mV (`signoff sim`, core extracted, commit 8a05719). The
+wake-up at the crossing fast_devices_slow_passives, 420 mV, then stopped 3 ns into data,
+as the calibration clock fell, in the same follower `xefm` (schematic, run by hand). The
+five other crossing runs finished. A different step sequence moves the stop to another
+run, so its cause in the kit's model is still in place, and the case stands listed.
+
 ## Predriver and output stage, second cut
 
 **The DC sweep deck printed no figures.** This ngspice refuses `min()` with more than two
