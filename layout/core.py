@@ -43,6 +43,19 @@ ROWS = {
     ],
 }
 
+# Channel track order from the bottom, where it matters: the two halves of a pair run side by
+# side between shields, so each half sees the same neighbours. Other nets follow in name order.
+SHIELD = "shield"
+ORDER = {
+    "precoder": {
+        2: ["yp", SHIELD, "yn", SHIELD],
+    },
+    "encoder": {
+        3: ["delayp", "delayn", SHIELD],
+        5: ["shiftyp", SHIELD, "shiftyn", SHIELD, "shiftdp", "shiftdn", SHIELD],
+    },
+}
+
 LAYER = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "metal1": (8, 0), "metal2": (10, 0),
     "psd": (14, 0), "via1": (19, 0), "salblock": (28, 0), "via2": (29, 0), "metal3": (30, 0),
@@ -287,6 +300,12 @@ def drop_width(net):
     return POWER_STUB if net in POWER else 0.4
 
 
+def partner(net):
+    """The other half of a differential net, by its last letter."""
+    ends = {"p": "n", "n": "p"}
+    return net[:-1] + ends[net[-1]] if net[-1] in ends else None
+
+
 def ptap(cell, x0, x1, y):
     box(cell, "activ", x0, y, x1, y + 0.78)
     box(cell, "psd", x0 - 0.03, y - 0.03, x1 + 0.03, y + 0.81)
@@ -343,17 +362,32 @@ def draw(name):
                 raise SystemExit(f"{name}: pins at {left[:2]} and {right[:2]} are too close for two stubs")
         channel = y_devices + height + ROW_GAP
         nets = sorted({pin[3] for pin in pins}, key=lambda net: (net not in POWER, net))
-        tracks, level = {}, channel
+        order = ORDER.get(name, {}).get(len(rows), [])
+        nets = ([net for net in nets if net in POWER] + order
+                + [net for net in nets if net not in POWER and net not in order])
+        tracks, shields, level = {}, [], channel
         for net in nets:
-            width = POWER_TRACK if net in POWER else TRACK
-            tracks[net] = snap(level + width / 2)
+            width = POWER_TRACK if net in POWER or net == SHIELD else TRACK
+            if net == SHIELD:
+                shields.append(snap(level + width / 2))
+            else:
+                tracks[net] = snap(level + width / 2)
             level += width + TRACK_PITCH - TRACK
         rows.append((pins, tracks, x))
+
+        # Shields are vss tracks across the row, tied down at both ends to the row's tap.
+        for shield in shields:
+            for end in (-1.3, x + 0.3):
+                box(top, "metal3", end - POWER_STUB / 2, ptap_y + 0.39, end + POWER_STUB / 2, shield + 0.5)
+                via_stack(top, end, shield, 3, 4, 2)
+            box(top, "metal4", -1.55, shield - POWER_TRACK / 2, x + 0.55, shield + POWER_TRACK / 2)
         y = level + ROW_GAP
 
     # stubs and tracks
-    reach = {}
-    for pins, tracks, _ in rows:
+    reach, channel_of = {}, {}
+    for index, (pins, tracks, _) in enumerate(rows):
+        for net, track in tracks.items():
+            channel_of[net, track] = index
         for px, py, level, net in pins:
             cuts = 2 if net in POWER else 1
             via_stack(top, px, py, min(level, 3), max(level, 3), cuts)
@@ -386,7 +420,23 @@ def draw(name):
                 via_stack(top, slot, track, 4, 5, 2 if net in POWER else 1, track=True)
             pieces = [(track, min(x0, slot), max(x1, slot)) for track, x0, x1 in pieces]
         spans[net] = pieces
+
+    # The two halves of a pair get tracks of one length in each channel, run side by side where
+    # they overlap, so that neither half carries more wire than the other.
+    for net, pieces in spans.items():
+        other = partner(net)
+        balanced = []
         for track, x0, x1 in pieces:
+            for other_track, y0, y1 in spans.get(other, []):
+                if channel_of[other, other_track] != channel_of[net, track]:
+                    continue
+                if x0 <= y1 and y0 <= x1:
+                    x0, x1 = min(x0, y0), max(x1, y1)
+                elif x1 - x0 < y1 - y0:
+                    grow = (y1 - y0) - (x1 - x0)
+                    x0, x1 = (x0, x1 + grow) if y0 > x1 else (x0 - grow, x1)
+            balanced.append((track, x0, x1))
+        for track, x0, x1 in balanced:
             width = POWER_TRACK if net in POWER else TRACK
             box(top, "metal4", x0 - 0.25, track - width / 2, x1 + 0.25, track + width / 2)
 
