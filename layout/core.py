@@ -43,16 +43,21 @@ ROWS = {
     ],
 }
 
-# Channel track order from the bottom, where it matters: the two halves of a pair run side by
-# side between shields, so each half sees the same neighbours. Other nets follow in name order.
+# Channel track order from the bottom where it matters, with ... for the other nets in name
+# order. A shield is a vss track between two nets. The precoder keeps its gated clock short,
+# lowest in the latch channel and highest in the gate channel, because the 0.5 mA followers
+# slew its falling edge at about 0.6 ps/fF and y waits on it. In the adder channel each half
+# of y and latch B runs between shields, so that both halves see the same neighbours.
 SHIELD = "shield"
+GAP = "gap"
 ORDER = {
     "precoder": {
-        2: ["yp", SHIELD, "yn", SHIELD],
+        1: [..., "gateshiftp", "gateshiftn"],
+        2: ["yp", GAP, "yn", GAP, "gateshiftp", "gateshiftn", ...],
     },
     "encoder": {
-        3: ["delayp", "delayn", SHIELD],
-        5: ["shiftyp", SHIELD, "shiftyn", SHIELD, "shiftdp", "shiftdn", SHIELD],
+        3: ["delayp", "delayn", SHIELD, ...],
+        5: ["shiftyp", SHIELD, "shiftyn", SHIELD, "shiftdp", "shiftdn", SHIELD, ...],
     },
 }
 
@@ -362,15 +367,17 @@ def draw(name):
                 raise SystemExit(f"{name}: pins at {left[:2]} and {right[:2]} are too close for two stubs")
         channel = y_devices + height + ROW_GAP
         nets = sorted({pin[3] for pin in pins}, key=lambda net: (net not in POWER, net))
-        order = ORDER.get(name, {}).get(len(rows), [])
-        nets = ([net for net in nets if net in POWER] + order
-                + [net for net in nets if net not in POWER and net not in order])
+        order = ORDER.get(name, {}).get(len(rows), [...])
+        rest = [net for net in nets if net not in POWER and net not in order]
+        nets = [net for net in nets if net in POWER]
+        for net in order:
+            nets += rest if net is ... else [net]
         tracks, shields, level = {}, [], channel
         for net in nets:
             width = POWER_TRACK if net in POWER or net == SHIELD else TRACK
             if net == SHIELD:
                 shields.append(snap(level + width / 2))
-            else:
+            elif net != GAP:
                 tracks[net] = snap(level + width / 2)
             level += width + TRACK_PITCH - TRACK
         rows.append((pins, tracks, x))
@@ -421,20 +428,17 @@ def draw(name):
             pieces = [(track, min(x0, slot), max(x1, slot)) for track, x0, x1 in pieces]
         spans[net] = pieces
 
-    # The two halves of a pair get tracks of one length in each channel, run side by side where
-    # they overlap, so that neither half carries more wire than the other.
+    # The shorter half of a pair grows towards its partner to the same length in each channel,
+    # so that neither half carries more wire than the other.
     for net, pieces in spans.items():
         other = partner(net)
         balanced = []
         for track, x0, x1 in pieces:
             for other_track, y0, y1 in spans.get(other, []):
-                if channel_of[other, other_track] != channel_of[net, track]:
-                    continue
-                if x0 <= y1 and y0 <= x1:
-                    x0, x1 = min(x0, y0), max(x1, y1)
-                elif x1 - x0 < y1 - y0:
-                    grow = (y1 - y0) - (x1 - x0)
-                    x0, x1 = (x0, x1 + grow) if y0 > x1 else (x0 - grow, x1)
+                if channel_of[other, other_track] == channel_of[net, track]:
+                    grow = max(0.0, (y1 - y0) - (x1 - x0))
+                    right = min(grow, max(0.0, y1 - x1)) if y1 + y0 > x1 + x0 else grow - min(grow, max(0.0, x0 - y0))
+                    x0, x1 = x0 - (grow - right), x1 + right
             balanced.append((track, x0, x1))
         for track, x0, x1 in balanced:
             width = POWER_TRACK if net in POWER else TRACK
