@@ -61,6 +61,13 @@ ORDER = {
     },
 }
 
+# Extra Metal4, in um, on each half of latch B's outputs in its own channel. y carries the
+# precoder's master inputs and the wire between the blocks, so latch B gets matched wire on
+# both halves to reach the adder with y.
+EXTRA = {
+    "encoder": {"delayp": 50.0, "delayn": 50.0},
+}
+
 LAYER = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "metal1": (8, 0), "metal2": (10, 0),
     "psd": (14, 0), "via1": (19, 0), "salblock": (28, 0), "via2": (29, 0), "metal3": (30, 0),
@@ -426,6 +433,10 @@ def draw(name):
             for track in tracks_y:
                 via_stack(top, slot, track, 4, 5, 2 if net in POWER else 1, track=True)
             pieces = [(track, min(x0, slot), max(x1, slot)) for track, x0, x1 in pieces]
+        extra = EXTRA.get(name, {}).get(net, 0.0)
+        if extra:
+            track, x0, x1 = pieces[0]
+            pieces[0] = (track, max(0.0, x0 - extra), x1 + max(0.0, extra - x0))
         spans[net] = pieces
 
     # The shorter half of a pair grows towards its partner to the same length in each channel,
