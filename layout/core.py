@@ -20,12 +20,12 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2
 # placement, one list a row from the bottom
 ROWS = {
     "precoder": [
-        ["xenup", "xendown", "xiswitch", "xidiode", "xioff", "xmcfp", "xmgfp", "xmmtail", "xmgtail", "xmstail",
-         "xmgfn", "xmcfn"],
-        ["xrcfp", "xqcfp", "xrgfn", "xqgfn", "xrgn", "xqgzero", "xqgon", "xqgone", "xqgoff", "xqgcascode", "xrgp",
-         "xqgfp", "xrgfp", "xqcfn", "xrcfn"],
-        ["xrmp", "xrmn", "xqmh", "xqmhp", "xqmdp", "xqmdn", "xqmhn", "xqmt",
-         "xqst", "xqshp", "xqsdp", "xqsdn", "xqshn", "xqsh", "xrsp", "xrsn"],
+        ["xenup", "xendown", "xiswitch", "xidiode", "xioff", "xmgfn", "xmcfp", "xmstail", "xmgtail", "xmmtail",
+         "xmcfn", "xmgfp"],
+        ["xrgfn", "xqgfn", "xrgn", "xrcfp", "xqcfp", "xqgzero", "xqgon", "xqgone", "xqgoff", "xqgcascode", "xqcfn",
+         "xrcfn", "xrgp", "xqgfp", "xrgfp"],
+        ["xrsn", "xrsp", "xqsh", "xqshn", "xqsdn", "xqsdp", "xqshp", "xqst",
+         "xqmt", "xqmhn", "xqmdn", "xqmdp", "xqmhp", "xqmh", "xrmn", "xrmp"],
     ],
     "encoder": [
         ["xenup", "xendown", "xiswitch", "xidiode", "xioff", "xmheld", "xmcfp", "xmgfp", "xmatail", "xmgtail",
@@ -53,7 +53,7 @@ GAP = "gap"
 ORDER = {
     "precoder": {
         1: [..., "gateshiftp", "gateshiftn"],
-        2: ["yp", GAP, "yn", GAP, "gateshiftp", "gateshiftn", ...],
+        2: [GAP, "yp", GAP, "yn", GAP, "gateshiftp", "gateshiftn", "slavetail", "slavetrack", "slavehold", ...],
     },
     "encoder": {
         3: ["delayp", "delayn", SHIELD, ...],
