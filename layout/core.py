@@ -18,6 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 
 # placement, one list a row from the bottom
+# The precoder's clock followers stand beside its gate, and its latch and sink rows are mirrored
+# so that each gated clock line stays on its own side of the block.
 ROWS = {
     "precoder": [
         ["xenup", "xendown", "xiswitch", "xidiode", "xioff", "xmgfn", "xmcfp", "xmstail", "xmgtail", "xmmtail",
@@ -44,10 +46,10 @@ ROWS = {
 }
 
 # Channel track order from the bottom where it matters, with ... for the other nets in name
-# order. A shield is a vss track between two nets. The precoder keeps its gated clock short,
-# lowest in the latch channel and highest in the gate channel, because the 0.5 mA followers
-# slew its falling edge at about 0.6 ps/fF and y waits on it. In the adder channel each half
-# of y and latch B runs between shields, so that both halves see the same neighbours.
+# order. A shield is a vss track tied to the row's tap at both ends, and a gap an empty track.
+# The precoder's y and gated clock sit low in the latch channel to keep their drops short, with
+# gaps so that the halves of y do not couple. In the adder channel each half of y and latch B
+# runs between shields, so that both halves see the same neighbours.
 SHIELD = "shield"
 GAP = "gap"
 ORDER = {
@@ -61,9 +63,9 @@ ORDER = {
     },
 }
 
-# Extra Metal4, in um, on each half of latch B's outputs in its own channel. y carries the
-# precoder's master inputs and the wire between the blocks, so latch B gets matched wire on
-# both halves to reach the adder with y.
+# Matched extra Metal4 in um on both halves of latch B's outputs, on their latch channel track.
+# y also drives the precoder's master and the wire between the blocks, so latch B gets wire of
+# its own to reach the adder with y.
 EXTRA = {
     "encoder": {"delayp": 50.0, "delayn": 50.0},
 }
@@ -446,10 +448,14 @@ def draw(name):
         balanced = []
         for track, x0, x1 in pieces:
             for other_track, y0, y1 in spans.get(other, []):
-                if channel_of[other, other_track] == channel_of[net, track]:
-                    grow = max(0.0, (y1 - y0) - (x1 - x0))
-                    right = min(grow, max(0.0, y1 - x1)) if y1 + y0 > x1 + x0 else grow - min(grow, max(0.0, x0 - y0))
-                    x0, x1 = x0 - (grow - right), x1 + right
+                if channel_of[other, other_track] != channel_of[net, track]:
+                    continue
+                grow = max(0.0, (y1 - y0) - (x1 - x0))
+                if y0 + y1 > x0 + x1:
+                    right = min(grow, max(0.0, y1 - x1))
+                else:
+                    right = grow - min(grow, max(0.0, x0 - y0))
+                x0, x1 = x0 - (grow - right), x1 + right
             balanced.append((track, x0, x1))
         for track, x0, x1 in balanced:
             width = POWER_TRACK if net in POWER else TRACK
