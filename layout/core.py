@@ -18,14 +18,16 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 
 # placement, one list a row from the bottom
+# The precoder's clock followers stand beside its gate, and its latch and sink rows are mirrored
+# so that each gated clock line stays on its own side of the block.
 ROWS = {
     "precoder": [
-        ["xenup", "xendown", "xiswitch", "xidiode", "xioff", "xmcfp", "xmgfp", "xmmtail", "xmgtail", "xmstail",
-         "xmgfn", "xmcfn"],
-        ["xrcfp", "xqcfp", "xrgfn", "xqgfn", "xrgn", "xqgzero", "xqgon", "xqgone", "xqgoff", "xqgcascode", "xrgp",
-         "xqgfp", "xrgfp", "xqcfn", "xrcfn"],
-        ["xrmp", "xrmn", "xqmh", "xqmhp", "xqmdp", "xqmdn", "xqmhn", "xqmt",
-         "xqst", "xqshp", "xqsdp", "xqsdn", "xqshn", "xqsh", "xrsp", "xrsn"],
+        ["xenup", "xendown", "xiswitch", "xidiode", "xioff", "xmgfn", "xmcfp", "xmstail", "xmgtail", "xmmtail",
+         "xmcfn", "xmgfp"],
+        ["xrgfn", "xqgfn", "xrgn", "xrcfp", "xqcfp", "xqgzero", "xqgon", "xqgone", "xqgoff", "xqgcascode", "xqcfn",
+         "xrcfn", "xrgp", "xqgfp", "xrgfp"],
+        ["xrsn", "xrsp", "xqsh", "xqshn", "xqsdn", "xqsdp", "xqshp", "xqst",
+         "xqmt", "xqmhn", "xqmdn", "xqmdp", "xqmhp", "xqmh", "xrmn", "xrmp"],
     ],
     "encoder": [
         ["xenup", "xendown", "xiswitch", "xidiode", "xioff", "xmheld", "xmcfp", "xmgfp", "xmatail", "xmgtail",
@@ -41,6 +43,31 @@ ROWS = {
         ["xqa1p1", "xqa1n1", "xqa2p1", "xqa2n1", "xqa1p2", "xqa1n2", "xqa2p2", "xqa2n2", "xqa1p3", "xqa1n3",
          "xqa2n3", "xqa2p3", "xqa1n4", "xqa1p4", "xqa2n4", "xqa2p4", "xqa1n5", "xqa1p5", "xqa2n5", "xqa2p5"],
     ],
+}
+
+# Channel track order from the bottom where it matters, with ... for the other nets in name
+# order. A shield is a vss track tied to the row's tap at both ends, and a gap an empty track.
+# The precoder's y and gated clock sit low in the latch channel to keep their drops short, with
+# gaps so that the halves of y do not couple. In the adder channel each half of y and latch B
+# runs between shields, so that both halves see the same neighbours.
+SHIELD = "shield"
+GAP = "gap"
+ORDER = {
+    "precoder": {
+        1: [..., "gateshiftp", "gateshiftn"],
+        2: [GAP, "yp", GAP, "yn", GAP, "gateshiftp", "gateshiftn", "slavetail", "slavetrack", "slavehold", ...],
+    },
+    "encoder": {
+        3: ["delayp", "delayn", SHIELD, ...],
+        5: ["shiftyp", SHIELD, "shiftyn", SHIELD, "shiftdp", "shiftdn", SHIELD, ...],
+    },
+}
+
+# Matched extra Metal4 in um on both halves of latch B's outputs, on their latch channel track.
+# y also drives the precoder's master and the wire between the blocks, so latch B gets wire of
+# its own to reach the adder with y.
+EXTRA = {
+    "encoder": {"delayp": 50.0, "delayn": 50.0},
 }
 
 LAYER = {
@@ -287,6 +314,12 @@ def drop_width(net):
     return POWER_STUB if net in POWER else 0.4
 
 
+def partner(net):
+    """The other half of a differential net, by its last letter."""
+    ends = {"p": "n", "n": "p"}
+    return net[:-1] + ends[net[-1]] if net[-1] in ends else None
+
+
 def ptap(cell, x0, x1, y):
     box(cell, "activ", x0, y, x1, y + 0.78)
     box(cell, "psd", x0 - 0.03, y - 0.03, x1 + 0.03, y + 0.81)
@@ -343,17 +376,34 @@ def draw(name):
                 raise SystemExit(f"{name}: pins at {left[:2]} and {right[:2]} are too close for two stubs")
         channel = y_devices + height + ROW_GAP
         nets = sorted({pin[3] for pin in pins}, key=lambda net: (net not in POWER, net))
-        tracks, level = {}, channel
+        order = ORDER.get(name, {}).get(len(rows), [...])
+        rest = [net for net in nets if net not in POWER and net not in order]
+        nets = [net for net in nets if net in POWER]
+        for net in order:
+            nets += rest if net is ... else [net]
+        tracks, shields, level = {}, [], channel
         for net in nets:
-            width = POWER_TRACK if net in POWER else TRACK
-            tracks[net] = snap(level + width / 2)
+            width = POWER_TRACK if net in POWER or net == SHIELD else TRACK
+            if net == SHIELD:
+                shields.append(snap(level + width / 2))
+            elif net != GAP:
+                tracks[net] = snap(level + width / 2)
             level += width + TRACK_PITCH - TRACK
         rows.append((pins, tracks, x))
+
+        # Shields are vss tracks across the row, tied down at both ends to the row's tap.
+        for shield in shields:
+            for end in (-1.3, x + 0.3):
+                box(top, "metal3", end - POWER_STUB / 2, ptap_y + 0.39, end + POWER_STUB / 2, shield + 0.5)
+                via_stack(top, end, shield, 3, 4, 2)
+            box(top, "metal4", -1.55, shield - POWER_TRACK / 2, x + 0.55, shield + POWER_TRACK / 2)
         y = level + ROW_GAP
 
     # stubs and tracks
-    reach = {}
-    for pins, tracks, _ in rows:
+    reach, channel_of = {}, {}
+    for index, (pins, tracks, _) in enumerate(rows):
+        for net, track in tracks.items():
+            channel_of[net, track] = index
         for px, py, level, net in pins:
             cuts = 2 if net in POWER else 1
             via_stack(top, px, py, min(level, 3), max(level, 3), cuts)
@@ -385,8 +435,29 @@ def draw(name):
             for track in tracks_y:
                 via_stack(top, slot, track, 4, 5, 2 if net in POWER else 1, track=True)
             pieces = [(track, min(x0, slot), max(x1, slot)) for track, x0, x1 in pieces]
+        extra = EXTRA.get(name, {}).get(net, 0.0)
+        if extra:
+            track, x0, x1 = pieces[0]
+            pieces[0] = (track, max(0.0, x0 - extra), x1 + max(0.0, extra - x0))
         spans[net] = pieces
+
+    # The shorter half of a pair grows towards its partner to the same length in each channel,
+    # so that neither half carries more wire than the other.
+    for net, pieces in spans.items():
+        other = partner(net)
+        balanced = []
         for track, x0, x1 in pieces:
+            for other_track, y0, y1 in spans.get(other, []):
+                if channel_of[other, other_track] != channel_of[net, track]:
+                    continue
+                grow = max(0.0, (y1 - y0) - (x1 - x0))
+                if y0 + y1 > x0 + x1:
+                    right = min(grow, max(0.0, y1 - x1))
+                else:
+                    right = grow - min(grow, max(0.0, x0 - y0))
+                x0, x1 = x0 - (grow - right), x1 + right
+            balanced.append((track, x0, x1))
+        for track, x0, x1 in balanced:
             width = POWER_TRACK if net in POWER else TRACK
             box(top, "metal4", x0 - 0.25, track - width / 2, x1 + 0.25, track + width / 2)
 
