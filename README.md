@@ -87,8 +87,10 @@ and MIM capacitors are drawn by the script. Every terminal rises on Metal3 to it
 Metal4 track in the channel above its row, and Metal5 spines join a net's tracks across
 the channels. The two halves of each differential pair run side by side, and the latch
 pairs are placed in common centroid, with master and slave (and latches A and B)
-mirrored so that both gated-clock lines see the same wiring. Every port is labelled on
-Metal4 in the top cell.
+mirrored so that both gated-clock lines see the same wiring. The halves of each pair's
+tracks are drawn to equal length, the encoder's adder channel has shields between the
+halves of y and latch B, and extra Metal4 on latch B's outputs brings its edges in line
+with y. Every port is labelled on Metal4 in the top cell.
 
 `signoff/precoder.toml` and `signoff/encoder.toml` judge each drawn block alone: zero
 errors in the kit's KLayout DRC deck, an LVS match, and the `coding` bench (PRBS7 at

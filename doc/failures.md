@@ -255,7 +255,32 @@ opposite ends of the row. Mirroring the latch order brought it to 2.8 ps.
 extracted gave 7.5 ps of skew at slow_hot (split +0.9 and -5.4 ps by edge direction).
 A 1.2 um track pitch gave 4.47 ps against 3.11 ps on the schematic. Tails and bleeds in
 the latch rows lengthened the y and clock tracks and made it worse, and 120 um of Metal4
-on latch B's outputs took the skew from 5.0 to 9.5 ps. The skew stays above 3 ps.
+on latch B's outputs took the skew from 5.0 to 9.5 ps.
+
+**Latch B ran ahead of y in both drawn blocks.** The extracted blocks gave latch B about
+3.2 ps ahead of y on average at slow_hot, with y's wiring adding spread, and the rising and
+falling means differed by less than 0.25 ps, so the loads were not unequal between the
+halves of a pair. The encoder's adder channel placed its tracks in name order, which ran
+unrelated nets side by side over about 100 um (addtail2 beside shiftdn, 8.0 fF), and the
+precoder's yn track was 76 um against 64 um for yp. The encoder now has shields between the
+halves of y and latch B in the adder channel and 50 um of extra Metal4 on each half of
+latch B's outputs, and the precoder has y low in its channel with empty tracks between its
+halves and the clock followers beside the gate, with the latch and sink rows mirrored.
+With one block extracted the skew at slow_hot went from 4.21 to 1.92 ps (encoder) and from
+3.34 to 2.30 ps (precoder), and with both extracted to 1.08 ps, 0 errors (runs of the
+coding bench by hand and by `signoff sim`).
+
+**Stretching both halves of a pair over their common span slowed the precoder.** It
+nearly doubled the gated-clock tracks (16.8 and 15.6 fF became 22.8 and 23.0 fF) and took
+the skew from 3.34 to 4.73 ps. Only the shorter half is now grown to equal length.
+
+**Shields cost the precoder more than they saved.** They added about as much capacitance
+to ground as the coupling they removed, and pushed the other tracks up, so every drop got
+longer (3.51 and 3.80 ps). Shields stay in the encoder's adder channel only.
+
+**The precoder's 0.5 mA clock followers are sensitive to load.** About 1 fF more on each
+half of the clock-shift lines took its skew from 2.90 to 3.07 ps, so the followers now sit
+beside the gate, which cut those tracks to 25 and 17 um (6.9 and 6.6 fF).
 
 **The coding rows do not catch a clock-wire slip.** A misplaced clock pair (skew 11.4 ps,
 eyes 83 %), 100 fF on both gateshift lines (17 ps) and 50 fF on gp and gn (8.8 ps) all
