@@ -74,8 +74,14 @@ over two bits.
 ![Eye at the EAM, slow_hot, precoder and encoder extracted](doc/eye_slow_hot.png)
 
 A larger mismatch run at slow_hot (`make mismatch-slow-hot`, 30 samples at 420 and
-900 mV, judged at 3 sigma) is built and was not run: its 60 wake-up runs take about 13
-core-hours, which did not fit beside the sign-off runs.
+900 mV, judged at 3 sigma against 35 mV) was run by hand on commit 8a05719, with every
+block on its schematic. Seed 23 at 420 mV stopped 110.1 ns into its wake-up in arm n's
+comparator follower `xefm`, so the command printed no statistic and failed. Over the 59
+runs that finished, the level error averaged 18.3 mV with a sigma of 9.5 mV (2.2 to
+51.5 mV), so the mean plus 3 sigma is 46.9 mV, and the 35 mV limit is not met. Three runs
+lay above 35 mV: seed 2 at 420 and 900 mV (40.0 and 51.5 mV) and seed 24 at 420 mV
+(37.8 mV). The levels of those runs trace the error to the balanced switch pair under
+`hold` (`doc/failures.md`).
 
 ## The drawn core
 

@@ -125,6 +125,18 @@ run by hand at typical).
 a mismatch that moves the mean level in data away from the held level the loop nulls. It
 is not yet traced to a device and not fixed.
 
+**The held level under mismatch is not the data's mean (slow_hot).** In the 59 finished
+runs of `make mismatch-slow-hot` (schematic, commit 8a05719), the level of each arm held
+at the end of the search lay 21.6 mV (one sigma) from the midpoint of its outer levels in
+data, and the error in data followed that distance (correlation -0.92 over 118 arms). The
+middle level sat 17.3 mV above the same midpoint on average, with a sigma of 17.4 mV.
+`hold` balances the output stage's undegenerated switch pair, so the Vbe mismatch of that
+pair moves the held level by its full current split. In data the pair is fully steered in
+the outer symbols and balanced only in the middle symbols, half the bits of the pattern,
+so the data's mean carries about half of that split and the search nulls the wrong level.
+Not fixed yet. A degenerated switch pair (review case C3) would shrink the split in both
+states.
+
 ## Channel
 
 **The whole channel's operating point does not converge.** At the first Newton iteration
