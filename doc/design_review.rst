@@ -240,7 +240,10 @@ circuits.
      - Risks cal_error_mismatch.
      - Not fixed: the degenerated pair that would halve the gain near balance waits for a
        rail that regulates at slow_cold.
-     - ``wakeup`` under mismatch (cal_error_mismatch).
+     - ``wakeup`` under mismatch (cal_error_mismatch) and ``make mismatch-slow-hot``,
+       which gave 46.9 mV at 3 sigma at slow_hot over 59 finished runs. The held level
+       there lay 21.6 mV (sigma) from the midpoint of the outer levels, and the error in
+       data followed it.
    * - C4
      - Code 0 with half gave 416 to 421 mV, so a 420 mV target had no room.
      - Risks cal_error at 420 mV.
@@ -260,8 +263,11 @@ circuits.
        through with this fix, and some runs still stopped in the latch follower ``xefm``.
        That stop came from steps of 180 ps into a clock edge, not from a starved device
        (``doc/failures.md``), and the trims and the wake-up transient now step at most
-       50 ps. Every corner run and mismatch sample then finished, but the unequal-target
-       run at slow_hot still stops in its trim, so the case is not closed.
+       50 ps. Every corner run and mismatch sample then finished, and with a still clock
+       during the trims and the KLU solver the unequal-target run at slow_hot finished
+       too (14.9 mV). The same stop then came at the crossing fast_devices_slow_passives
+       (420 mV) and in one of the 60 runs of ``make mismatch-slow-hot``, so the case is
+       not closed.
    * - C6
      - Coding-core HBTs below 0.5 V at every corner: a cross-coupled device has Vce equal
        to Vbe less the swing, and pairs that were not selected floated one small-current
