@@ -131,7 +131,8 @@ at the end of the search lay 21.6 mV (one sigma) from the midpoint of its outer 
 data, and the error in data followed that distance (correlation -0.92 over 118 arms). The
 middle level sat 17.3 mV above the same midpoint on average, with a sigma of 17.4 mV.
 `hold` balances the output stage's undegenerated switch pair, so the Vbe mismatch of that
-pair moves the held level by its full current split. In data the pair is fully steered in
+pair, and of the predriver's output followers ahead of it, moves the held level by its
+full current split (a hand estimate puts the two at similar shares). In data the pair is fully steered in
 the outer symbols and balanced only in the middle symbols, half the bits of the pattern,
 so the data's mean carries about half of that split and the search nulls the wrong level.
 Not fixed yet. A degenerated switch pair (review case C3) would shrink the split in both
