@@ -19,10 +19,9 @@ outp/outn ── rppd divider ── comparator (x2) ── bias_cal ── bias
 ## Results
 
 All figures below come from one `signoff run` of each configuration, made by `.ci/run`
-in a fresh clone of commit 202c8e5 on an 8-core machine. That run's verdict for the
-channel was SIGNOFF FAIL, because the unequal-target row stopped while it was not yet on
-the pending list; the list now holds it, and the later commits change only the list and
-the documents. In every row of
+in a fresh clone of commit 6a0d726 on an 8-core machine, whose verdicts were SIGNOFF OPEN
+for the channel and SIGNOFF PASS for the precoder and the encoder. The later commits
+change only the documents and the pending list's text. In every row of
 `signoff/sugrix.toml` the precoder and encoder are extracted from their layout, and the
 input buffer, predriver, output stage and comparators are schematics with estimated
 wire loads (signoff's own tables call this "on the schematic", since most blocks are).
@@ -32,37 +31,39 @@ The worst value over the corners is given with where it falls. Rows marked open 
 | Row | Limit | Worst (core extracted) | Where | Status |
 |---|---|---|---|---|
 | PRBS7 errors at 25 Gb/s, typical and every corner | 0 | 0 of 127 | all four corners | met |
-| Upper and lower sub-eye opening | at least 50 % | 74.1 %, 71.9 % | slow_hot | met |
-| Sub-eye openings under mismatch (4 samples) | at least 50 % | 90.3 %, 89.1 % | typical | met |
-| Differential swing at the EAM | 1.472 to 1.728 V | 1.530 to 1.717 V | slow_hot, fast_cold | met |
+| Upper and lower sub-eye opening | at least 50 % | 69.4 %, 70.0 % | slow_hot | met |
+| Sub-eye openings under mismatch (4 samples) | at least 50 % | 83.7 %, 84.2 % | typical, sample 3 | met |
+| Differential swing at the EAM | 1.472 to 1.728 V | 1.535 to 1.630 V | slow_hot, typical | met |
 | Power at 25 Gb/s, mid bias code | at most 650 mW | 270 mW | typical | met |
 | Power-down current at 100 C | at most 200 uA | 190 uA | fast_cold (46 uA at slow_hot) | met |
-| Errors, eyes and swing at the calibrated codes for 420 and 900 mV | as above | 0 errors, 66.3 and 63.9 %, 1.489 V | slow_hot, 420 mV | met |
-| Calibrated level error, 420, 660 and 900 mV | at most 35 mV | 19.9 mV (2.1 mV least) | slow_hot, 420 mV | met |
-| Calibrated level error under mismatch (6 samples at 420 and 900 mV) | at most 35 mV | 29.5 mV (11.4 mV least) | typical, 420 mV, sample 2 | met |
+| Errors, eyes and swing at the calibrated codes for 420 and 900 mV | as above | 0 errors, 62.4 and 62.3 %, 1.491 V | slow_hot, 420 mV | met |
+| Calibrated level error, 420, 660 and 900 mV | at most 35 mV | 20.2 mV (2.3 mV least) | slow_hot, 420 mV | met |
+| Calibrated level error under mismatch (6 samples at 420 and 900 mV) | at most 35 mV | 26.8 mV (11.4 mV least) | typical, 900 mV, sample 1 | met |
 | Enable to calibrated output | at most 300 ns | 111.35 ns | slow_hot, 660 mV | met |
-| Level error with 420 mV on arm p and 900 mV on arm n | at most 35 mV | the run stops in its trim | slow_hot | open |
+| Level error with 420 mV on arm p and 900 mV on arm n | at most 35 mV | 14.9 mV | slow_hot | met |
 | Least HBT Vce | at least 0.5 V | 0.052 V (comparator cascode) | slow_hot | open |
-| Greatest HBT Vce | at most 1.6 V | 1.646 V (idle output cascode, switching) | slow_cold | open |
-| Middle level off the midpoint of the outer levels | at most 5 % | 12.9 % (2.5 % at slow_hot) | fast_cold | open |
-| Ripple in runs of middle symbols | at most 15 % | 95.1 % (62.7 % at slow_hot) | fast_cold | open |
+| Greatest HBT Vce | at most 1.6 V | 1.643 V (idle output cascode, switching) | slow_cold | open |
+| Middle level off the midpoint of the outer levels | at most 5 % | 12.3 % (3.7 % at slow_hot) | fast_cold | open |
+| Ripple in runs of middle symbols | at most 15 % | 30.6 % (25.1 % least) | slow_cold | open |
 | Comparator offset (stretch, reported) | none | sample 8 stops, so no figure | typical | not measured |
 | PRBS7 errors at 28 Gb/s (stretch) | 0 | the run stops | typical | not measured |
-| Crossing level off ideal (stretch) | at most 5 % | 32.4 % | typical | missed |
+| Crossing level off ideal (stretch) | at most 5 % | 30.8 % | fast_cold | missed |
 | Precoder drawn: errors, bits, DRC, LVS | 0, 127, clean, match | 0 of 127, clean, match | all corners | met |
 | Encoder drawn: errors, bits, DRC, LVS | 0, 127, clean, match | 0 of 127, clean, match | all corners | met |
-| Adder skew with the block extracted (project row) | at most 3 ps | 3.34 ps (precoder), 4.21 ps (encoder) | slow_hot | open |
+| Adder skew with the block extracted (project row) | at most 3 ps | 2.30 ps (precoder), 1.92 ps (encoder) | slow_hot | met |
 | Model agreement, logic bench, reset test, flow slack and routing | | not built yet | | open |
 
-Every wake-up run of the corners and of the mismatch samples now finishes, since the
-trims and the wake-up transient step at most 50 ps (`doc/failures.md`). Three runs still
-stop in the kit's self-heated HBT model ('The temperature limiting function received NaN',
-then 'timestep too small') in the comparator: the unequal-target wake-up run (arm n's
-latch follower `xefm`, 80.1 ns into its trim), comparator bench sample 8 (input device
-`xqs1`) and the 28 Gb/s channel run (arm p's preamplifier cascode `xcascp`). The planted
-faults are caught: the input buffer's swapped data pair by prbs_errors_typical, the
-precoder's schematic slip and the encoder's doubled track transistor by the drawn blocks'
-LVS.
+Every wake-up run of the corners, of the mismatch samples and with unequal targets
+finished in this run. Two runs still stop in the kit's self-heated HBT model ('The
+temperature limiting function received NaN', then 'timestep too small') in the
+comparator: comparator bench sample 8 (input device `xqs1`) and the 28 Gb/s channel run
+(arm p's preamplifier cascode `xcascp`, 22.6 ns into its trim). The same stop came in two
+runs by hand, at a crossing and in the slow_hot mismatch run, so its cause is not removed
+(`doc/failures.md`). The planted faults are caught: the input buffer's swapped data pair
+by prbs_errors_typical, the precoder's schematic slip and the encoder's doubled track
+transistor by the drawn blocks' LVS. Balancing the drawn core's tracks brought the adder
+skew within 3 ps, and with it the ripple in runs of middle symbols fell from 62.7 to
+95.1 % to 25.1 to 30.6 % over the corners.
 
 The channel bench also prints the share of the bit over which both sub-eyes stay open by
 at least 50 % (`open_share_pct`): 29.7 % at slow_hot with the core extracted. The eye at
@@ -184,30 +185,32 @@ comparator follower `xefm`, the failure of the kit's self-heated HBT model descr
 
 ### CPU time of each bench
 
-Wall time of one run, read from the run folders of the same signoff run (commit 202c8e5),
-with eight runs side by side on the 8-core machine. The signoff run of the channel took
-84 minutes and the whole `.ci/run` 96, against an aim of 30: the 25 wake-up runs
-(about 60 % of the CPU time) and the four headroom runs are most of it.
+Wall time of one run, read from the run folders of the same signoff run (commit 6a0d726),
+with eight runs side by side on the 8-core machine. The whole `.ci/run` took 91 minutes,
+against an aim of 30. Of that, the channel's spec check took 79 minutes and its fault
+check 9. The 25 wake-up runs are about two thirds of the 571 CPU minutes, and a single
+headroom run takes 17 to 23 minutes.
 
 | Bench | Corner | Time |
 |---|---|---|
-| channel | typical | 9.9 min |
-| channel | slow_hot | 7.5 min |
-| channel | fast_cold | 11.0 min |
-| wakeup | typical, 660 mV | 14.2 min |
-| wakeup | slow_hot, 660 mV | 12.3 min |
-| wakeup | fast_cold, 900 mV | 16.6 min |
-| headroom | typical | 25.2 min |
-| headroom | fast_cold | 28.5 min |
-| powerdown | typical, 100 C | 2.7 min |
-| comparator | typical, one sample | 1.5 min |
-| coding, precoder or encoder drawn | one corner | 1.1 to 1.9 min |
+| channel | typical | 8.2 min |
+| channel | slow_hot | 5.9 min |
+| channel | fast_cold | 9.2 min |
+| wakeup | typical, 660 mV | 15.2 min |
+| wakeup | slow_hot, 660 mV | 12.7 min |
+| wakeup | fast_cold, 900 mV | 17.9 min |
+| headroom | typical | 20.9 min |
+| headroom | fast_cold | 22.7 min |
+| powerdown | typical, 100 C | 3.1 min |
+| comparator | typical, one sample | 1.8 to 2.6 min |
+| coding, precoder or encoder drawn | four corners | 1.0 to 1.7 min per configuration |
 
-Runs by hand at typical and slow_hot, one or two at a time, showed that a still data
-clock and data during the trims and ngspice's KLU solver cut the channel by about 31 %
-and headroom by 17 %. Codes, errors and states stayed identical, and the other figures
-moved by less than their noise (Rbt by 0.01 ohm, Vce by 0.01 mV, cal_error by 0.001 mV).
-They are not in the main line yet, because no whole run has checked them.
+A data clock and data held still during the trims and ngspice's KLU solver, merged in
+commit 8a05719, took the channel runs from 7.5 to 11.0 minutes down to 5.9 to 9.2 and the
+headroom runs from 25 to 29 down to 17 to 23, while the wake-up runs stayed at 13 to 18
+minutes. A wake-up run at typical spends about a third of its time in the mod-code trim,
+a quarter calibrating and a third in its 10 ns of data (runs by hand, which print each
+phase's seconds), where every data edge takes steps of 0.3 to 1 ps.
 
 ## Commands
 

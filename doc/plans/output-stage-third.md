@@ -330,8 +330,9 @@ the 270 mW of the signoff run of commit 202c8e5.
   middle offset can grow even though the gain near balance falls.
 - By hand the ripple falls by about a third, which does not take the 62.7 % at slow_hot
   (signoff run of commit 202c8e5, before the core's tracks were balanced) under 15 %. The
-  middle-level rows still rest on the adder's skew. The channel figures with the balanced
-  core are not yet in the records.
+  middle-level rows still rest on the adder's skew. With the balanced core the signoff run
+  of commit 6a0d726 gave 25.1 to 30.6 % over the corners, so a third off still leaves
+  about 17 to 20 %.
 - The mod DAC stays at the edge of saturation in the middle state at slow_cold, as in the
   second cut.
 - The Vbe changes that pay for the degeneration are 35 to 60 mV each by hand. Self-heating
