@@ -66,11 +66,11 @@ skew within 3 ps, and with it the ripple in runs of middle symbols fell from 62.
 95.1 % to 25.1 to 30.6 % over the corners.
 
 The channel bench also prints the share of the bit over which both sub-eyes stay open by
-at least 50 % (`open_share_pct`): 29.7 % at slow_hot with the core extracted. The eye at
-slow_hot, drawn by `python3 benches/channel.py --corner slow_hot --extracted precoder
-encoder --plot doc/eye_slow_hot.png` after `signoff extract` of both blocks, gave the
-same figures as the signoff run (0 errors, 74.1 and 71.9 %, 1.530 Vpp). It is folded
-over two bits.
+at least 50 % (`open_share_pct`): 31.3 % at slow_hot with the core extracted. The eye at
+slow_hot, drawn on commit 6a0d726 by `python3 benches/channel.py --corner slow_hot
+--extracted precoder encoder --plot doc/eye_slow_hot.png` after `signoff extract` of both
+blocks, gave the same figures as the signoff run (0 errors, 69.4 and 70.0 %, 1.535 Vpp).
+It is folded over two bits.
 
 ![Eye at the EAM, slow_hot, precoder and encoder extracted](doc/eye_slow_hot.png)
 
