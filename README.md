@@ -220,8 +220,8 @@ phase's seconds), where every data edge takes steps of 0.3 to 1 ps.
 | `make sim` | Installs the Python packages, then runs the channel bench at the typical corner (`CORNER=slow_hot` for another) and writes the eye plot to `build/eye_typical.png` (about 8 minutes on one core) |
 | `make test` | Installs the Python packages, runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make pictures` | Draws the layout pictures in `doc/` |
-| `make -j4 crossed` | Channel and headroom benches at the four crossings (about an hour on four cores) |
-| `make mismatch-slow-hot` | The wake-up bench over 30 mismatch samples at slow_hot for 420 and 900 mV, judged at 3 sigma against 35 mV (about ten core-hours) |
+| `make -j4 crossed` | Channel, headroom and wake-up benches at the four crossings (14 runs, about four core-hours) |
+| `make mismatch-slow-hot` | The wake-up bench over 30 mismatch samples at slow_hot for 420 and 900 mV, judged at 3 sigma against 35 mV (about 14 core-hours, 92 minutes with `JOBS=7`) |
 | `make blocks` | The block benches in `benches/blocks/` at one corner |
 
 On a fresh machine `make sim` runs the main job and `make test` the tests, and each
@@ -244,7 +244,7 @@ signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`
 | `sizing/` | Scripts that build the gm/ID, fT, Vbe and CML delay tables |
 | `signoff/` | The configurations, the locked limits and the list of open items |
 | `tests/` | pytest tests, synthetic waveforms in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | The design review, the notes on design failures, the plans of the second cut, and the plots |
+| `doc/` | The design review, the notes on design failures, the plans of the second cut and of the output stage's third cut (not built), and the plots |
 
 ## How the benches drive the channel
 
