@@ -423,3 +423,63 @@ built. The findings, and what was done with each:
      - Risks the mod current and the held level.
      - Cells kept at 10 uA/um; the gate load on nref fell from 2100 to 1960 um.
      - Netlist; ``outstage_steps``.
+
+Review of the third cut's output-stage plan
+-------------------------------------------
+
+The plan for a third cut of the output stage and predriver (``doc/plans/output-stage-third.md``)
+was reviewed by hand calculation from the kit's models and the recorded figures, with no
+simulation, before anything was built. The findings stand open until the plan answers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The temperature-dependent offset of the cascode-base generator needs Vbe to fall
+       175 mV from 0 to 100 C, and the kit's npn13G2 gives 99 to 139 mV. Its fixed
+       0.65 mA does not follow rppd while its 1.3 kohm does, so at slow_cold it still sinks
+       0.051 to 0.090 mA and the idle cascode peaks at 1.60 to 1.62 V (1.645 V measured at
+       slow_cold_high).
+     - Blocks vce_max at slow_cold and slow_cold_high.
+     - Size the offset from the kit's Vbe slope and set both of its terms by one resistor
+       type, then show vce_max in the DC sweep at slow_cold and slow_cold_high.
+     - Open. ``drive_headroom`` and ``headroom`` at slow_cold and slow_cold_high.
+   * - E2
+     - The plan's 26 mV at 3 sigma for the slow_hot mismatch run treats each arm's error as
+       zero-mean. With no mismatch slow_hot already gives 20.2 mV at 420 mV (13.9 mV of it
+       the code-0 floor step) and 2.1 mV at 900 mV, which pooled over 30 runs each is
+       38.3 mV at 3 sigma before any mismatch.
+     - Blocks the slow_hot mismatch run; the third cut cannot meet it alone.
+     - Budget each target's systematic error apart from the random part, and remove most
+       of the 20 mV at slow_hot and 420 mV first.
+     - Open. ``make mismatch-slow-hot``; ``wakeup`` at slow_hot, 420 mV.
+   * - E3
+     - The hold-sink cascodes add about 54 fF to each predriver load (the plan counts the
+       three hold collectors it replaces as 60 fF; the kit gives about 6 fF), and the ten
+       Nx=2 followers about 14 fF. The load pole goes from about 2.7 to 8.8 ps at slow_hot
+       and is counted nowhere.
+     - Risks middle_ripple and the eye rows at slow_hot.
+     - Size the sink cascodes for a few fF on the load, or count the pole and show the
+       load's settling.
+     - Open. ``drive`` block bench at slow_hot.
+   * - E4
+     - The tail time constant is given for the middle state only. After an entry into an
+       outer level the tail charge flows through the one conducting side: 13.7 ps at
+       typical and 19.4 ps at slow_hot (second cut 6.8 and 9.3 ps), half the bit at
+       slow_hot.
+     - Risks settling within the bit, middle_offset, middle_ripple and the eyes.
+     - Read the outer level's settling after a middle-to-outer entry at slow_hot.
+     - Open. ``drive`` block bench at slow_hot.
+
+The review found sound: the offset model against the kit's per-instance mismatch (it
+reproduces the 21.9 mV held split), full steering of the degenerated pair at every corner
+and crossing (0.5 % in the off side at slow_devices_fast_passives), the hold sink's current
+over the corners, the headroom of the other HBTs the plan touches, power (about 275 mW)
+and the cascode-base follower's damping. Power-down at fast_cold keeps only 10 uA of
+margin and must be read again after the change.
