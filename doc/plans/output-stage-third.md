@@ -383,3 +383,8 @@ the 270 mW of the signoff run of commit 202c8e5.
    1.6 V with 3.12 V between them?
 10. Does anything here need a row that is not listed above, for example the new offset
     circuit's start-up from ramped rails?
+
+The review of this plan (design review, cases E1 to E4) found the replica offset unable to
+reach zero in the cold, the slow_hot mismatch budget missing each target's systematic
+error, the hold-sink cascodes loading the predriver's outputs and the tail's slower
+settling after outer entries. The plan is not built until those are answered.
