@@ -135,8 +135,9 @@ pair, and of the predriver's output followers ahead of it, moves the held level 
 full current split (a hand estimate puts the two at similar shares). In data the pair is fully steered in
 the outer symbols and balanced only in the middle symbols, half the bits of the pattern,
 so the data's mean carries about half of that split and the search nulls the wrong level.
-Not fixed yet. A degenerated switch pair (review case C3) would shrink the split in both
-states.
+Part of the figure is systematic, because with no mismatch slow_hot gives 20.2 mV at
+420 mV and 2.3 mV at 900 mV (signoff run of commit 6a0d726). Not fixed yet. A degenerated
+switch pair (review case C3) would shrink the split in both states.
 
 ## Channel
 
