@@ -207,8 +207,9 @@ headroom run takes 17 to 23 minutes.
 
 A data clock and data held still during the trims and ngspice's KLU solver, merged in
 commit 8a05719, took the channel runs from 7.5 to 11.0 minutes down to 5.9 to 9.2 and the
-headroom runs from 25 to 29 down to 17 to 23, while the wake-up runs stayed at 13 to 18
-minutes. A wake-up run at typical spends about a third of its time in the mod-code trim,
+headroom runs from 25 to 29 down to 17 to 23. The wake-up runs took 13 to 18 minutes,
+against 11 to 15 in the run of commit 202c8e5, so they gained nothing, and the cause of
+the longer times was not looked into. A wake-up run at typical spends about a third of its time in the mod-code trim,
 a quarter calibrating and a third in its 10 ns of data (runs by hand, which print each
 phase's seconds), where every data edge takes steps of 0.3 to 1 ps.
 

@@ -130,10 +130,13 @@ runs of `make mismatch-slow-hot` (schematic, commit 8a05719), the level of each 
 at the end of the search lay 21.6 mV (one sigma) from the midpoint of its outer levels in
 data, and the error in data followed that distance (correlation -0.92 over 118 arms). The
 middle level sat 17.3 mV above the same midpoint on average, with a sigma of 17.4 mV.
+These figures were read from each run's `levels.txt` by a short script outside the
+project: the held level is the mean from 3 to 0.5 ns before `done` rises, and the outer
+and middle levels are sampled at 90 % of each bit of the last pattern period.
 `hold` balances the output stage's undegenerated switch pair, so the Vbe mismatch of that
 pair, and of the predriver's output followers ahead of it, moves the held level by its
-full current split (a hand estimate puts the two at similar shares). In data the pair is fully steered in
-the outer symbols and balanced only in the middle symbols, half the bits of the pattern,
+full current split (a hand estimate puts the two at similar shares). In data the pair is
+fully steered in the outer symbols and balanced only in the middle symbols, half the bits,
 so the data's mean carries about half of that split and the search nulls the wrong level.
 Part of the figure is systematic, because with no mismatch slow_hot gives 20.2 mV at
 420 mV and 2.3 mV at 900 mV (signoff run of commit 6a0d726). Not fixed yet. A degenerated
