@@ -140,6 +140,24 @@ class Session:
         self.progress, self.stop = [(time.process_time(), 0.0)], stop
         self.command(f"tran {step:.4g} {stop:.6g} 0 {tmax:.4g} uic")
         self.progress.append((time.process_time(), 1.0))
+        self.usage = self.rusage()
+        print(f"# rusage: {self.usage['iterations']} iterations, {self.usage['points']} points,"
+              f" {self.usage['rejected']} rejected, {self.seconds(0, stop):.1f} s", flush=True)
+
+    def rusage(self):
+        """ngspice's counts of the last transient: Newton iterations, accepted and rejected points.
+        These compare bench costs where wall and CPU times on a loaded machine move by a third."""
+        start = len(self.lines)
+        self.command("rusage traniter tranpoints rejected")
+        text = "\n".join(self.lines[start:])
+        found = {}
+        for key, pattern in (("iterations", r"Transient iterations = (\d+)"), ("points", r"Transient timepoints = (\d+)"),
+                             ("rejected", r"Rejected timepoints = (\d+)")):
+            match = re.search(pattern, text)
+            if not match:
+                raise SimulationError(f"rusage printed no '{pattern.split(' =')[0]}' in {self.folder}")
+            found[key] = int(match.group(1))
+        return found
 
     def seconds(self, start, stop):
         """CPU seconds that the last transient spent from one of its moments to another, read

@@ -35,7 +35,7 @@ def test_altered_source_is_seen_by_the_next_transient(tmp_path):
         print(first, second)
     """, tmp_path)
     assert done.returncode == 0, done.stderr
-    first, second = map(float, done.stdout.split())
+    first, second = map(float, done.stdout.splitlines()[-1].split())
     assert abs(first - 1.0) < 1e-6 and abs(second - 0.25) < 1e-6
 
 
@@ -67,7 +67,7 @@ def test_long_alter_is_refused_and_short_ones_read_back(tmp_path):
         session.alter("v1", "pulse", [0.0] * 201)
     """, tmp_path)
     assert done.returncode != 0
-    assert abs(float(done.stdout.split()[0]) - 0.5) < 1e-6
+    assert abs(float(done.stdout.splitlines()[-1].split()[0]) - 0.5) < 1e-6
     assert "ngspice keeps 200" in done.stderr
 
 
@@ -80,7 +80,7 @@ def test_seconds_of_a_transient_add_up(tmp_path):
         print(whole, parts)
     """, tmp_path)
     assert done.returncode == 0, done.stderr
-    whole, parts = map(float, done.stdout.split())
+    whole, parts = map(float, done.stdout.splitlines()[-1].split())
     assert whole > 0 and abs(whole - parts) < 1e-9
 
 
@@ -98,5 +98,17 @@ def test_still_clock_and_data_set_no_breakpoints(tmp_path):
         print(len(session.vector("time")), *[float(np.ptp(level)) for level in levels])
     """, tmp_path)
     assert done.returncode == 0, done.stderr
-    points, *spans = map(float, done.stdout.split())
+    points, *spans = map(float, done.stdout.splitlines()[-1].split())
     assert points < 40 and max(spans) == 0
+
+
+def test_each_transient_prints_its_iteration_counts(tmp_path):
+    done = session(f"""
+        session.load({RC!r})
+        session.transient(10e-12, 2e-9, 10e-12)
+        print(session.usage["iterations"], session.usage["points"])
+    """, tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.startswith("# rusage: ")
+    iterations, points = map(int, done.stdout.splitlines()[-1].split())
+    assert points >= 200 and iterations >= points
