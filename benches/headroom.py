@@ -151,7 +151,7 @@ def main():
     session = setting.session("headroom", deck(setting, probes, timeline.waveforms()))
     # the trim's staircase ends long before the first clock burst of the deck's own waveforms
     modcode, _, _, _ = bench.trim_mod_code(setting, session, lambda: None)
-    if bench.segment_ends(17)[1][-1] > timeline.clock[2] - 1e-9:
+    if bench.segment_ends(len(bench.TRIM_MODS) + 1)[1][-1] > timeline.clock[2] - 1e-9:
         raise RuntimeError("the trim overlaps the headroom sweep's first clock burst")
     session.reset()
     timeline.mod_bits(setting, session, modcode)

@@ -72,9 +72,9 @@ def trim(setting, session):
     its first trial, code 16 on both arms, at mod code 8."""
     session.reset()
     bench.stop_clock(session)
-    mods = list(range(16)) + [bench.TRIM_BIAS_MOD]
+    mods = list(bench.TRIM_MODS) + [bench.TRIM_BIAS_MOD]
     states = [{name: bit * setting.vlogic for name, bit in zip(bench.CODES[:4], bench.bits_of(mod, 4))} for mod in mods]
-    starts, ends = bench.segment_ends(16)
+    starts, ends = bench.segment_ends(len(bench.TRIM_MODS))
     trial_start = ends[-1] + 0.05 * bench.TRIM_SEGMENT
     trial_edges = [trial_start + TRIM_CLOCK * (index + 0.5) for index in range(TRIAL_EDGES)]
     ends.append(trial_edges[-1] + TRIM_CLOCK / 2 + bench.TRIM_SEGMENT)
@@ -89,7 +89,7 @@ def trim(setting, session):
     expected = np.array([[0, 0, 0, 0], [1, 0, 1, 0]])
     if np.any((codes > setting.vlogic / 2) != expected):
         raise RuntimeError(f"bias_cal did not hold code 0 and then try code 16 during the trim: {codes.round(3).tolist()}")
-    code, swings, rbts = bench.choose_mod_code(setting, levels)
+    code, swings, rbts, _ = bench.choose_mod_code(setting, levels)
     return code, swings, rbts
 
 

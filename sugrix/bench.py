@@ -21,6 +21,9 @@ TRIM_SEGMENT = 3e-9
 CONTROL_EDGE = 100e-12
 TRIM_BIAS_MOD = 8
 TRIM_BIAS_HIGH = 16
+# code 0 and each single bit of the mod DAC, whose steps add up to every other code
+TRIM_MODS = (0, 1, 2, 4, 8)
+FULL_TRIM_MODS = tuple(range(16))
 # Longer steps into a control or clock edge stopped the trims and the wake-up data phase
 # with the kit's self-heating NaN in arm n's comparator (fast_hot_low, slow_hot 420 mV).
 STEP_LIMIT = 50e-12
@@ -147,39 +150,49 @@ def sample(session, names, moments):
     return np.array([np.interp(moments, times, session.vector(name)) for name in names]).T
 
 
-def trim_states(setting):
-    """Held states of the trim: every mod code at bias code 0, then code 16 at mod code 8."""
-    states = [control_levels(setting, mod, 0, 0) for mod in range(16)]
+def trim_states(setting, mods=TRIM_MODS):
+    """Held states of the trim: each mod code of mods at bias code 0, then code 16 at mod code 8."""
+    states = [control_levels(setting, mod, 0, 0) for mod in mods]
     return states + [control_levels(setting, TRIM_BIAS_MOD, TRIM_BIAS_HIGH, TRIM_BIAS_HIGH)]
 
 
-def choose_mod_code(setting, levels):
-    """The trim rule on held levels: rows are mod codes 0..15 at code 0, then mod 8 at code 16."""
+def choose_mod_code(setting, levels, mods=TRIM_MODS):
+    """The trim rule on held levels: rows are the codes of mods at bias code 0, then mod 8 at code 16.
+
+    Returns the code, the swing of every code, Rbt of both arms and a table of held levels with
+    rows for mod codes 0..15 at bias code 0 and a last row for mod 8 at code 16.
+    """
+    measured = dict(zip(mods, levels[:len(mods)]))
+    if sorted(measured) == list(range(16)):
+        table = np.array([measured[code] for code in range(16)])
+    else:
+        table = trim.levels_from_bits(measured)
+    table = np.vstack([table, levels[len(mods)]])
     arms = []
     for column in range(2):
-        rbt = trim.back_termination(levels[TRIM_BIAS_MOD, column], levels[16, column], 0, TRIM_BIAS_HIGH)
-        arms.append((rbt, list(levels[:16, column])))
+        rbt = trim.back_termination(table[TRIM_BIAS_MOD, column], table[16, column], 0, TRIM_BIAS_HIGH)
+        arms.append((rbt, list(table[:16, column])))
     code, swings = trim.choose(setting.vcc, arms, 0)
-    return code, swings, [rbt for rbt, _ in arms]
+    return code, swings, [rbt for rbt, _ in arms], table
 
 
-def trim_mod_code(setting, session, quiet):
+def trim_mod_code(setting, session, quiet, mods=TRIM_MODS):
     """Mod code for 1.6 Vpp on this circuit and mismatch draw, from a staircase transient under hold.
 
     quiet() alters the bench's clock so that it stays still. Returns the code, the swing of every
-    code, Rbt of both arms and the held levels.
+    code, Rbt of both arms and the table of held levels.
     """
     session.reset()
     quiet()
-    states = trim_states(setting)
+    states = trim_states(setting, mods)
     starts, ends = segment_ends(len(states))
     schedule(session, starts, states)
     session.transient(TRIM_SEGMENT / 30, ends[-1] + 0.1 * TRIM_SEGMENT, STEP_LIMIT)
     levels = sample(session, ["v(outp)", "v(outn)"], ends)
     print(f"# trim: {len(session.vector('time'))} time points, {session.seconds(0, session.stop):.0f} s")
     keep(session, "trim.txt", ["time", "v(outp)", "v(outn)"])
-    code, swings, rbts = choose_mod_code(setting, levels)
-    return code, swings, rbts, levels
+    code, swings, rbts, table = choose_mod_code(setting, levels, mods)
+    return code, swings, rbts, table
 
 
 def keep(session, name, vectors):

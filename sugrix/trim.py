@@ -8,6 +8,17 @@ STANDING = 0.05e-3
 TARGET_SWING = 1.585
 
 
+def levels_from_bits(measured):
+    """Held levels at every mod code from those at code 0 and at each single bit.
+
+    measured maps the codes 0, 1, 2, 4 and 8 to their levels. The DAC's bits are separate
+    binary-weighted cells, so each code's level is code 0's plus the steps of its bits.
+    """
+    zero = np.asarray(measured[0], dtype=float)
+    steps = [np.asarray(measured[1 << bit], dtype=float) - zero for bit in range(4)]
+    return np.array([zero + sum(steps[bit] for bit in range(4) if (code >> bit) & 1) for code in range(16)])
+
+
 def back_termination(level_low_code, level_high_code, low_code, high_code):
     """Rbt of one arm from its held level at two bias codes, one step being 0.4 mA."""
     if high_code <= low_code:

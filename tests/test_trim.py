@@ -44,3 +44,19 @@ def test_unequal_arms_add_their_swings():
 def test_searched_code_stays_above_the_target(target, code):
     # held level 3.3 - 0.42 V at code 0, 28 mV a step
     assert trim.searched_code(3.3 - 0.42, 0.028, 3.3, target) == code
+
+
+def test_single_bits_add_up_to_every_code():
+    levels = [held(3.3, 50.0, dac(code), 0) for code in range(16)]
+    measured = {code: (levels[code], levels[code] - 0.01) for code in (0, 1, 2, 4, 8)}
+    table = trim.levels_from_bits(measured)
+    assert table.shape == (16, 2)
+    assert table[:, 0] == pytest.approx(levels)
+    assert table[:, 1] == pytest.approx(np.array(levels) - 0.01)
+
+
+def test_single_bit_trim_picks_the_full_sweeps_code():
+    _, full = arm(3.135, 70.0)
+    table = trim.levels_from_bits({code: full[code] for code in (0, 1, 2, 4, 8)})
+    rbt = 70.0
+    assert trim.choose(3.135, [(rbt, list(table)), (rbt, list(table))], 0)[0] == trim.choose(3.135, [(rbt, full), (rbt, full)], 0)[0]
