@@ -92,9 +92,13 @@ connections come from the cell netlists, so a size change needs no edit. The HBT
 kit's npn13G2 cell from `sg13g2_pr.gds`, unrotated, and the MOS devices, rppd resistors
 and MIM capacitors are drawn by the script. Every terminal rises on Metal3 to its net's
 Metal4 track in the channel above its row, and Metal5 spines join a net's tracks across
-the channels. The two halves of each differential pair run side by side, and the latch
-pairs are placed in common centroid, with master and slave (and latches A and B)
-mirrored so that both gated-clock lines see the same wiring. The halves of each pair's
+the channels. The two halves of each differential pair run side by side. Each latch's data
+pair is drawn as two single devices side by side with its hold pair on either side
+(`xqshn xqsdn xqsdp xqshp`), so the data and hold pairs share a centroid, but no pair is
+common-centroid itself, and master and slave (and latches A and B) stand side by side
+rather than interleaved. They are mirrored so that both gated-clock lines see the same
+wiring. The common-centroid latch pairs that the specification asks for are not drawn
+yet and stand in `signoff/pending`. The halves of each pair's
 tracks are drawn to equal length, the encoder's adder channel has shields between the
 halves of y and latch B, and extra Metal4 on latch B's outputs brings its edges in line
 with y. Every port is labelled on Metal4 in the top cell.
