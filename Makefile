@@ -8,12 +8,16 @@ CORNER ?= typical
 
 all: logic layout
 
-logic: build/bias_cal.spice
+logic: build/bias_cal.spice build/bias_cal_xspice.spice
 
 build/bias_cal.spice: rtl/bias_cal.sv rtl/synth.tcl rtl/spice_netlist.py
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -c rtl/synth.tcl -l build/bias_cal.yosys.log
 	$(PYTHON) rtl/spice_netlist.py build/bias_cal.json $@
+
+# the same netlist as XSPICE gates with the kit's typical delays, for the wake-up bench
+build/bias_cal_xspice.spice: build/bias_cal.spice rtl/xspice_netlist.py
+	$(PYTHON) rtl/xspice_netlist.py build/bias_cal.json $@
 
 packages:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib gdstk

@@ -25,8 +25,10 @@ TRIM_CLOCK = 4e-9
 TRIAL_EDGES = 7
 
 
-def logic_netlist():
-    path = bench.ROOT / "build" / "bias_cal.spice"
+def logic_netlist(setting):
+    """bias_cal as XSPICE gates, or with logic_cells set as the standard cells on transistors."""
+    name = "bias_cal.spice" if setting.parameter("logic_cells", 0) else "bias_cal_xspice.spice"
+    path = bench.ROOT / "build" / name
     if not path.is_file():
         raise RuntimeError(f"{path} is missing: run 'make logic' first")
     return [f'.include "{path}"']
@@ -51,7 +53,7 @@ def deck(setting, target_p, target_n):
     lines += bench.start_state("xdut.xanalog.yp")
     lines.append("xdut dinp dinn clkinp clkinn outp outn refp refn calclk en mod0 mod1 mod2 mod3 done"
                  " iref0 iref1 iref2 iref3 iref4 iref5 iref6 vdd vcc vlogic 0 sugrix")
-    lines += logic_netlist()
+    lines += logic_netlist(setting)
     lines.append(".save v(outp) v(outn) v(done) v(en) v(xdut.bp3) v(xdut.bp4) v(xdut.bn3) v(xdut.bn4)")
     return setting.deck("* sugrix wake-up", *lines)
 
@@ -66,15 +68,15 @@ def calibration_clock(session, edges_at, vlogic):
     session.alter("vcalclk", "pwl", points)
 
 
-def trim(setting, session):
+def trim(setting, session, mods=bench.TRIM_MODS):
     """The DC trim rule on this circuit. en is high and the calibration clock still, so bias_cal
     holds both codes at 0 under hold while the mod code steps. Seven clock edges then take it to
     its first trial, code 16 on both arms, at mod code 8."""
     session.reset()
     bench.stop_clock(session)
-    mods = list(bench.TRIM_MODS) + [bench.TRIM_BIAS_MOD]
-    states = [{name: bit * setting.vlogic for name, bit in zip(bench.CODES[:4], bench.bits_of(mod, 4))} for mod in mods]
-    starts, ends = bench.segment_ends(len(bench.TRIM_MODS))
+    states = [{name: bit * setting.vlogic for name, bit in zip(bench.CODES[:4], bench.bits_of(mod, 4))}
+              for mod in list(mods) + [bench.TRIM_BIAS_MOD]]
+    starts, ends = bench.segment_ends(len(mods))
     trial_start = ends[-1] + 0.05 * bench.TRIM_SEGMENT
     trial_edges = [trial_start + TRIM_CLOCK * (index + 0.5) for index in range(TRIAL_EDGES)]
     ends.append(trial_edges[-1] + TRIM_CLOCK / 2 + bench.TRIM_SEGMENT)
@@ -89,7 +91,7 @@ def trim(setting, session):
     expected = np.array([[0, 0, 0, 0], [1, 0, 1, 0]])
     if np.any((codes > setting.vlogic / 2) != expected):
         raise RuntimeError(f"bias_cal did not hold code 0 and then try code 16 during the trim: {codes.round(3).tolist()}")
-    code, swings, rbts, _ = bench.choose_mod_code(setting, levels)
+    code, swings, rbts, _ = bench.choose_mod_code(setting, levels, mods)
     return code, swings, rbts
 
 
@@ -116,14 +118,23 @@ def main():
     parser.add_argument("--target", type=float, default=660)
     parser.add_argument("--folder", help="run folder, for runs by hand")
     parser.add_argument("--seed", type=int, help="mismatch sample, for runs by hand")
+    parser.add_argument("--full-trim", action="store_true", help="trim on all 16 mod codes, not on code 0 and each single bit")
+    parser.add_argument("--trim-only", action="store_true", help="stop after the trim and print its code and swings")
     args = parser.parse_args()
     setting = bench.Setting(args.corner, args.folder, args.seed)
     target_p = setting.parameter("target_mv", args.target)
     target_n = setting.parameter("target_n_mv", target_p)
 
     session = setting.session("wakeup", deck(setting, target_p, target_n))
-    modcode, _, _ = trim(setting, session)
+    # XSPICE devices make ngspice cut trtol from its default of 7 to 1 for the whole circuit.
+    # Keep 7, so that the analog part steps as it did with the logic on transistors.
+    session.command("set xtrtol=7")
+    modcode, swings, _ = trim(setting, session, bench.FULL_TRIM_MODS if args.full_trim else bench.TRIM_MODS)
     trim_seconds = session.seconds(0, session.stop)
+    if args.trim_only:
+        bench.figure("modcode", modcode)
+        print("# swings of mod codes 0 to 15: " + " ".join(f"{swing:.4f}" for swing in swings))
+        return
 
     # wake-up from cold rails, the data clock still until done
     start = data_start()
