@@ -166,8 +166,10 @@ def convert(design, library):
             lines.append(f"a{number} {digital(output_bit)} bias_cal_tie{function}")
             continue
         cell_inputs = [pin for pin in cell["connections"] if cell["port_directions"][pin] == "input"]
-        rise, fall = timing(arcs, load, ["cell_rise"]), timing(arcs, load, ["cell_fall"])
-        model = f'd_lut(rise_delay={rise:.4e} fall_delay={fall:.4e} table_values="{truth_table(function, cell_inputs)}")'
+        # One delay for both edges. With a rise slower than a fall, a gate whose inputs change twice
+        # within its delay delivers the later fall before the earlier rise and keeps a wrong level.
+        delay = timing(arcs, load, ["cell_rise", "cell_fall"])
+        model = f'd_lut(rise_delay={delay:.4e} fall_delay={delay:.4e} table_values="{truth_table(function, cell_inputs)}")'
         models.setdefault(model, f"bias_cal_gate{len(models)}")
         lines.append(f"a{number} [{' '.join(digital(cell['connections'][pin][0]) for pin in cell_inputs)}] "
                      f"{digital(output_bit)} {models[model]}")
