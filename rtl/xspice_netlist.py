@@ -10,9 +10,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice_netlist import SUPPLIES, TOP, flat, net_names  # noqa: E402
+from spice_netlist import SUPPLIES, TOP, cell_pins, flat, net_names  # noqa: E402
 
-LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+LIBERTY = KIT / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+STANDARD_CELLS = KIT / "spice" / "sg13g2_stdcell.spice"
 FLOP = "sg13g2_dfrbpq_1"
 OUTPUT_BUFFER = "sg13g2_buf_1"
 # input slew of every delay lookup in ns, the calibration clock's 100 ps edge
@@ -113,13 +115,25 @@ def convert(design, library):
         for index, bit in enumerate(port["bits"]):
             (inputs if port["direction"] == "input" else outputs).append((flat(name, index, len(port["bits"])), bit))
 
+    # A gate from input ports straight to an output port stays on transistors. pd follows en
+    # through one inverter, and a bridge and buffer in its place power the comparators up about
+    # 90 ps later, after which fast_cold at 900 mV stopped in arm n's comparator with the kit's
+    # self-heating NaN.
+    input_bits, output_bits = {bit for _, bit in inputs}, {bit for _, bit in outputs}
+    passing = {name for name, cell in module["cells"].items() if cell["type"] != FLOP and all(
+        (bits[0] in output_bits) if cell["port_directions"][pin] == "output" else (bits[0] in input_bits)
+        for pin, bits in cell["connections"].items())}
+    passed_bits = {module["cells"][name]["connections"][pin][0] for name in passing
+                   for pin, direction in module["cells"][name]["port_directions"].items() if direction == "output"}
+    bridged = [(name, bit) for name, bit in outputs if bit not in passed_bits]
+
     # what each net drives: the inputs of cells, and the output buffer at a port
     loads = {}
-    for cell in module["cells"].values():
+    for cell in (cell for name, cell in module["cells"].items() if name not in passing):
         for pin, bits in cell["connections"].items():
             if cell["port_directions"][pin] == "input":
                 loads[bits[0]] = loads.get(bits[0], 0.0) + cells[cell["type"]][pin]["capacitance"]
-    for _, bit in outputs:
+    for _, bit in bridged:
         loads[bit] = loads.get(bit, 0.0) + cells[OUTPUT_BUFFER]["A"]["capacitance"]
 
     def digital(bit):
@@ -138,8 +152,15 @@ def convert(design, library):
 
     lines.append("* cells")
     models, transitions = {}, {}
+    pin_orders = cell_pins(STANDARD_CELLS)
     for number, (cell_name, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
+        if cell_name in passing:
+            nodes = [SUPPLIES.get(pin) or names[cell["connections"][pin][0]] for pin in pin_orders[kind]]
+            lines.append(f"x{number} {' '.join(nodes)} {kind}")
+            continue
+        if any(cell["connections"][pin][0] in passed_bits for pin in cell["connections"]):
+            raise ValueError(f"cell {cell_name} ({kind}) uses a port that a gate on transistors drives")
         pins = cells[kind]
         output_pins = [pin for pin in cell["connections"] if cell["port_directions"][pin] == "output"]
         if len(output_pins) != 1:
@@ -180,7 +201,7 @@ def convert(design, library):
 
     # outputs at vlogic into the kit's buffer, with the edges of the cell that drives each port
     lines.append("* outputs")
-    for name, bit in outputs:
+    for name, bit in bridged:
         rise, fall = transitions[bit]
         lines.append(f"a{name}_output [{digital(bit)}] [{name}_logic] bias_cal_{name}_output")
         lines.append(f".model bias_cal_{name}_output dac_bridge(out_low=0 out_high={{vlogic}} t_rise={rise:.4e} t_fall={fall:.4e})")
