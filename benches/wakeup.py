@@ -1,4 +1,4 @@
-"""Wake-up bench: calibration of both arms on transistors, logic included, then the level in data."""
+"""Wake-up bench: calibration of both arms on transistors, the logic as gates by default, then the level in data."""
 
 import argparse
 import sys
