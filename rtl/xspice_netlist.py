@@ -116,9 +116,8 @@ def convert(design, library):
             (inputs if port["direction"] == "input" else outputs).append((flat(name, index, len(port["bits"])), bit))
 
     # A gate from input ports straight to an output port stays on transistors. pd follows en
-    # through one inverter, and a bridge and buffer in its place power the comparators up about
-    # 90 ps later, after which fast_cold at 900 mV stopped in arm n's comparator with the kit's
-    # self-heating NaN.
+    # through one inverter, and a bridge and buffer in its place powered the channel up about
+    # 90 ps later, which moved the start-up that stops in arm n's comparator at fast_cold, 900 mV.
     input_bits, output_bits = {bit for _, bit in inputs}, {bit for _, bit in outputs}
     passing = {name for name, cell in module["cells"].items() if cell["type"] != FLOP and all(
         (bits[0] in output_bits) if cell["port_directions"][pin] == "output" else (bits[0] in input_bits)
