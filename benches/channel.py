@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sugrix import bench, eye  # noqa: E402
+from sugrix import bench, eye, trim  # noqa: E402
 from sugrix.prbs import prbs7  # noqa: E402
 
 LEAD = 20
@@ -82,6 +82,9 @@ def main():
     parser.add_argument("--plot")
     parser.add_argument("--extracted", nargs="*", default=[], metavar="BLOCK",
                         help="by hand, blocks simulated from build/extracted/BLOCK.spice, written by signoff extract")
+    parser.add_argument("--full-trim", action="store_true",
+                        help="by hand, the trim holds all 16 mod codes rather than code 0 and each single bit")
+    parser.add_argument("--trim-only", action="store_true", help="by hand, stop after the trim")
     args = parser.parse_args()
     setting = bench.Setting(args.corner, extracted=args.extracted)
     gbps = setting.parameter("gbps", 25)
@@ -91,7 +94,19 @@ def main():
         bench.stop_clock(session)
         bench.hold_data(session)
 
-    modcode, swings, rbts, levels = bench.trim_mod_code(setting, session, quiet)
+    mods = bench.FULL_TRIM_MODS if args.full_trim else bench.TRIM_MODS
+    modcode, swings, scales, levels = bench.trim_mod_code(setting, session, quiet, mods)
+    bench.figure("modcode", modcode)
+    # the output's step per bias code, which is not Rbt (trim.step_transresistance)
+    bench.figure("bias_step_p_mv", scales[0] * trim.BIAS_STEP * 1e3)
+    bench.figure("bias_step_n_mv", scales[1] * trim.BIAS_STEP * 1e3)
+    bench.figure("trimmed_swing_v", swings[modcode])
+    if args.full_trim:
+        rows = list(bench.TRIM_MODS) + [16]
+        bench.figure("modcode_from_bits", bench.choose_mod_code(setting, levels[rows], bench.TRIM_MODS)[0])
+    if args.trim_only:
+        return
+
     # bias codes at mid scale, or those a calibration to bias_target_mv would choose
     target = setting.parameter("bias_target_mv", 0)
     codes, half = ((BIAS_CODE, BIAS_CODE), 0) if target == 0 else (bench.calibrated_codes(setting, modcode, target, levels), 1)
@@ -104,12 +119,8 @@ def main():
         print(f"# no middle-level figures: {error}")
         level = None
 
-    bench.figure("modcode", modcode)
     bench.figure("bias_code_p", codes[0])
     bench.figure("bias_code_n", codes[1])
-    bench.figure("rbt_p_ohm", rbts[0])
-    bench.figure("rbt_n_ohm", rbts[1])
-    bench.figure("trimmed_swing_v", swings[modcode])
     bench.figure("errors", result.errors)
     bench.figure("bits", result.bits)
     bench.figure("eye_upper_pct", result.upper_pct)

@@ -159,8 +159,8 @@ def trim_states(setting, mods=TRIM_MODS):
 def choose_mod_code(setting, levels, mods=TRIM_MODS):
     """The trim rule on held levels: rows are the codes of mods at bias code 0, then mod 8 at code 16.
 
-    Returns the code, the swing of every code, Rbt of both arms and a table of held levels with
-    rows for mod codes 0..15 at bias code 0 and a last row for mod 8 at code 16.
+    Returns the code, the swing of every code, both arms' step transresistance and a table of held
+    levels with rows for mod codes 0..15 at bias code 0 and a last row for mod 8 at code 16.
     """
     measured = dict(zip(mods, levels[:len(mods)]))
     if sorted(measured) == list(range(16)):
@@ -170,17 +170,16 @@ def choose_mod_code(setting, levels, mods=TRIM_MODS):
     table = np.vstack([table, levels[len(mods)]])
     arms = []
     for column in range(2):
-        rbt = trim.back_termination(table[TRIM_BIAS_MOD, column], table[16, column], 0, TRIM_BIAS_HIGH)
-        arms.append((rbt, list(table[:16, column])))
+        scale = trim.step_transresistance(table[TRIM_BIAS_MOD, column], table[16, column], 0, TRIM_BIAS_HIGH)
+        arms.append((scale, list(table[:16, column])))
     code, swings = trim.choose(setting.vcc, arms, 0)
-    return code, swings, [rbt for rbt, _ in arms], table
+    return code, swings, [scale for scale, _ in arms], table
 
 
 def trim_mod_code(setting, session, quiet, mods=TRIM_MODS):
     """Mod code for 1.6 Vpp on this circuit and mismatch draw, from a staircase transient under hold.
 
-    quiet() alters the bench's clock so that it stays still. Returns the code, the swing of every
-    code, Rbt of both arms and the table of held levels.
+    quiet() alters the bench's clock so that it stays still. Returns what choose_mod_code does.
     """
     session.reset()
     quiet()
@@ -191,8 +190,7 @@ def trim_mod_code(setting, session, quiet, mods=TRIM_MODS):
     levels = sample(session, ["v(outp)", "v(outn)"], ends)
     print(f"# trim: {len(session.vector('time'))} time points, {session.seconds(0, session.stop):.0f} s")
     keep(session, "trim.txt", ["time", "v(outp)", "v(outn)"])
-    code, swings, rbts, table = choose_mod_code(setting, levels, mods)
-    return code, swings, rbts, table
+    return choose_mod_code(setting, levels, mods)
 
 
 def keep(session, name, vectors):

@@ -19,26 +19,31 @@ def levels_from_bits(measured):
     return np.array([zero + sum(steps[bit] for bit in range(4) if (code >> bit) & 1) for code in range(16)])
 
 
-def back_termination(level_low_code, level_high_code, low_code, high_code):
-    """Rbt of one arm from its held level at two bias codes, one step being 0.4 mA."""
+def step_transresistance(level_low_code, level_high_code, low_code, high_code):
+    """Volts of one arm's held level per ampere of nominal bias current, from two bias codes.
+
+    This is not the back-termination. The DAC's current follows rppd while Rbt is rsil, so the
+    figure reads well under Rbt when hot. The swing estimate divides by it and multiplies by it
+    again, so the trim does not depend on that.
+    """
     if high_code <= low_code:
         raise ValueError("the second bias code must be the higher one")
     return (level_low_code - level_high_code) / (BIAS_STEP * (high_code - low_code))
 
 
-def modulation_currents(vcc, held_levels, rbt, bias_code):
-    """Imod at each mod code: the held arm carries Imod/2 plus its bias current."""
+def modulation_currents(vcc, held_levels, transresistance, bias_code):
+    """Imod at each mod code in nominal DAC amperes: the held arm carries Imod/2 plus its bias current."""
     bias = STANDING + BIAS_STEP * bias_code
-    return 2 * ((vcc - np.asarray(held_levels, dtype=float)) / rbt - bias)
+    return 2 * ((vcc - np.asarray(held_levels, dtype=float)) / transresistance - bias)
 
 
 def choose(vcc, arms, bias_code, target=TARGET_SWING):
-    """The mod code whose 2 x Rbt x Imod is nearest the target, and the swings of every code.
+    """The mod code whose estimated swing is nearest the target, and the swings of every code.
 
-    arms holds, for each output, (Rbt, held levels at mod codes 0..15 with that bias code).
-    The differential swing is the sum of both arms' Rbt x Imod.
+    arms holds, for each output, (step transresistance, held levels at mod codes 0..15 with that
+    bias code). The differential swing is the sum of both arms' transresistance x Imod.
     """
-    swings = sum(rbt * modulation_currents(vcc, levels, rbt, bias_code) for rbt, levels in arms)
+    swings = sum(scale * modulation_currents(vcc, levels, scale, bias_code) for scale, levels in arms)
     swings = swings * 2 / len(arms)
     return int(np.argmin(np.abs(swings - target))), swings
 

@@ -15,16 +15,16 @@ def dac(code):
 def arm(vcc, rbt, bias_code=0):
     levels = [held(vcc, rbt, dac(code), bias_code) for code in range(16)]
     low, high = held(vcc, rbt, dac(8), 0), held(vcc, rbt, dac(8), 31)
-    return trim.back_termination(low, high, 0, 31), levels
+    return trim.step_transresistance(low, high, 0, 31), levels
 
 
-def test_back_termination_from_two_codes():
-    assert trim.back_termination(3.0, 3.0 - 31 * 0.4e-3 * 50, 0, 31) == pytest.approx(50)
+def test_step_transresistance_from_two_codes():
+    assert trim.step_transresistance(3.0, 3.0 - 31 * 0.4e-3 * 50, 0, 31) == pytest.approx(50)
 
 
-def test_back_termination_rejects_codes_out_of_order():
+def test_step_transresistance_rejects_codes_out_of_order():
     with pytest.raises(ValueError):
-        trim.back_termination(3.0, 2.5, 31, 0)
+        trim.step_transresistance(3.0, 2.5, 31, 0)
 
 
 @pytest.mark.parametrize("vcc, rbt, code", [(3.3, 50.0, 8), (3.135, 70.0, 1), (3.465, 39.4, 14)])
