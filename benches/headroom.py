@@ -138,7 +138,7 @@ def main():
         for shift, half, code_p, code_n in code_points():
             timeline.hold(slot_levels(setting, shift, code_p, code_n, half=half, hold=int(block == 0)),
                           (block, shift, half, code_p, code_n, "clock low"))
-        timeline.clock_high((block, 0, 1, 31, 31, "clock high"))
+        timeline.clock_high((*timeline.samples[-1][1][:5], "clock high"))
 
     # data at speed with half raised, each arm at both code ends
     bits = prbs7(SPEED_BITS, 0x35)
@@ -157,6 +157,7 @@ def main():
     timeline.mod_bits(setting, session, modcode)
     session.transient(SEGMENT / 20, timeline.now, SEGMENT / 10)
 
+    bench.keep(session, "sweep.txt", ["time", "v(outp)", "v(outn)"])
     times = session.vector("time")
     print(f"# time points of the sweep: {len(times)}")
     bursting = sum(np.count_nonzero((times >= start) & (times < stop)) for start, stop in timeline.bursts)
@@ -173,6 +174,13 @@ def main():
     moments = np.array([moment for moment, _ in timeline.samples])
     labels = [label for _, label in timeline.samples]
     held = np.array([level(collector, moments) - level(emitter, moments) for _, (collector, _, emitter, *_) in hbts])
+
+    # how far each held Vce still moves over the last fifth of its segment
+    earlier = moments - 0.2 * SEGMENT
+    drift = np.abs(held - np.array([level(collector, earlier) - level(emitter, earlier) for _, (collector, _, emitter, *_) in hbts]))
+    device, state = np.unravel_index(drift.argmax(), drift.shape)
+    print(f"# held Vce moving by over 1 mV in the last 0.2 ns: {np.count_nonzero(drift.max(axis=0) > 1e-3)} of {len(moments)} states,"
+          f" most {drift.max() * 1e3:.1f} mV at {hbts[device][0]} in {labels[state]}")
     worst = [(held.min(), *np.unravel_index(held.argmin(), held.shape), "min"), (held.max(), *np.unravel_index(held.argmax(), held.shape), "max")]
     results = {"min": (held.min(), hbts[worst[0][1]][0], labels[worst[0][2]]), "max": (held.max(), hbts[worst[1][1]][0], labels[worst[1][2]])}
     for start, stop, label in timeline.windows:
@@ -201,6 +209,7 @@ def main():
     bench.figure("modcode", modcode)
     bench.figure("vce_min_v", results["min"][0])
     bench.figure("vce_max_v", results["max"][0])
+    bench.figure("held_drift_mv", drift.max() * 1e3)
     bench.figure("states", len(timeline.samples))
     bench.figure("hbts", len(hbts))
 
