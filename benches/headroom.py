@@ -10,7 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sugrix import bench, netlist  # noqa: E402
 from sugrix.prbs import prbs7  # noqa: E402
 
-ENDS = [(0, 0), (31, 31), (0, 31), (31, 0)]
+# the code ends in an order that moves one arm at a time, and the pairs also sent at speed
+ENDS = [(0, 0), (0, 31), (31, 31), (31, 0)]
+CROSSED = [(0, 31), (31, 0)]
 SEGMENT = 1e-9
 PERIOD = 40e-12
 CLOCK_EDGE = 15e-12
@@ -21,11 +23,17 @@ SPEED_SETTLE = 2e-9
 
 
 def code_points():
-    """Every code of both arms at the trimmed mod code (slot 0), and the code ends at its neighbours."""
+    """Every code of both arms at the trimmed mod code (slot 0), and the code ends at its neighbours.
+
+    Each step moves as few bias bits as it can, since every bit that switches costs ngspice more
+    points. The codes of both arms run in Gray order, and each group of states runs backwards
+    after half toggles, so that toggle moves nothing else.
+    """
+    gray = [(index ^ (index >> 1),) * 2 for index in range(32)]
+    groups = [(-1, ENDS), (0, CROSSED[:1] + gray + CROSSED[1:]), (1, ENDS[1:] + ENDS[:1])]
     found = []
-    for shift in (-1, 0, 1):
-        pairs = [(code, code) for code in range(32)] + ENDS[2:] if shift == 0 else ENDS
-        found += [(shift, half, code_p, code_n) for half in (0, 1) for code_p, code_n in pairs]
+    for shift, pairs in groups:
+        found += [(shift, 0, *pair) for pair in pairs] + [(shift, 1, *pair) for pair in reversed(pairs)]
     return found
 
 
@@ -142,7 +150,7 @@ def main():
 
     # data at speed with half raised, each arm at both code ends
     bits = prbs7(SPEED_BITS, 0x35)
-    for code_p, code_n in ENDS[2:]:
+    for code_p, code_n in CROSSED:
         timeline.hold(slot_levels(setting, 0, code_p, code_n, half=1, hold=0), None)
         timeline.now += SPEED_SETTLE - SEGMENT
         timeline.samples.pop()
