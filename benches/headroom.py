@@ -10,7 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sugrix import bench, netlist  # noqa: E402
 from sugrix.prbs import prbs7  # noqa: E402
 
-ENDS = [(0, 0), (31, 31), (0, 31), (31, 0)]
+# the code ends in an order that moves one arm at a time, and the pairs also sent at speed
+ENDS = [(0, 0), (0, 31), (31, 31), (31, 0)]
+CROSSED = [(0, 31), (31, 0)]
 SEGMENT = 1e-9
 PERIOD = 40e-12
 CLOCK_EDGE = 15e-12
@@ -21,11 +23,17 @@ SPEED_SETTLE = 2e-9
 
 
 def code_points():
-    """Every code of both arms at the trimmed mod code (slot 0), and the code ends at its neighbours."""
+    """Every code of both arms at the trimmed mod code (slot 0), and the code ends at its neighbours.
+
+    Each step moves as few bias bits as it can, since every bit that switches costs ngspice more
+    points. The codes of both arms run in Gray order, and each group of states runs backwards
+    after half toggles, so that toggle moves nothing else.
+    """
+    gray = [(index ^ (index >> 1),) * 2 for index in range(32)]
+    groups = [(-1, ENDS), (0, CROSSED[:1] + gray + CROSSED[1:]), (1, ENDS[1:] + ENDS[:1])]
     found = []
-    for shift in (-1, 0, 1):
-        pairs = [(code, code) for code in range(32)] + ENDS[2:] if shift == 0 else ENDS
-        found += [(shift, half, code_p, code_n) for half in (0, 1) for code_p, code_n in pairs]
+    for shift, pairs in groups:
+        found += [(shift, 0, *pair) for pair in pairs] + [(shift, 1, *pair) for pair in reversed(pairs)]
     return found
 
 
@@ -138,11 +146,11 @@ def main():
         for shift, half, code_p, code_n in code_points():
             timeline.hold(slot_levels(setting, shift, code_p, code_n, half=half, hold=int(block == 0)),
                           (block, shift, half, code_p, code_n, "clock low"))
-        timeline.clock_high((block, 0, 1, 31, 31, "clock high"))
+        timeline.clock_high((*timeline.samples[-1][1][:5], "clock high"))
 
     # data at speed with half raised, each arm at both code ends
     bits = prbs7(SPEED_BITS, 0x35)
-    for code_p, code_n in ENDS[2:]:
+    for code_p, code_n in CROSSED:
         timeline.hold(slot_levels(setting, 0, code_p, code_n, half=1, hold=0), None)
         timeline.now += SPEED_SETTLE - SEGMENT
         timeline.samples.pop()
@@ -157,6 +165,7 @@ def main():
     timeline.mod_bits(setting, session, modcode)
     session.transient(SEGMENT / 20, timeline.now, SEGMENT / 10)
 
+    bench.keep(session, "sweep.txt", ["time", "v(outp)", "v(outn)"])
     times = session.vector("time")
     print(f"# time points of the sweep: {len(times)}")
     bursting = sum(np.count_nonzero((times >= start) & (times < stop)) for start, stop in timeline.bursts)
@@ -173,6 +182,13 @@ def main():
     moments = np.array([moment for moment, _ in timeline.samples])
     labels = [label for _, label in timeline.samples]
     held = np.array([level(collector, moments) - level(emitter, moments) for _, (collector, _, emitter, *_) in hbts])
+
+    # how far each held Vce still moves over the last fifth of its segment
+    earlier = moments - 0.2 * SEGMENT
+    drift = np.abs(held - np.array([level(collector, earlier) - level(emitter, earlier) for _, (collector, _, emitter, *_) in hbts]))
+    device, state = np.unravel_index(drift.argmax(), drift.shape)
+    print(f"# held Vce moving by over 1 mV in the last 0.2 ns: {np.count_nonzero(drift.max(axis=0) > 1e-3)} of {len(moments)} states,"
+          f" most {drift.max() * 1e3:.1f} mV at {hbts[device][0]} in {labels[state]}")
     worst = [(held.min(), *np.unravel_index(held.argmin(), held.shape), "min"), (held.max(), *np.unravel_index(held.argmax(), held.shape), "max")]
     results = {"min": (held.min(), hbts[worst[0][1]][0], labels[worst[0][2]]), "max": (held.max(), hbts[worst[1][1]][0], labels[worst[1][2]])}
     for start, stop, label in timeline.windows:
@@ -201,6 +217,7 @@ def main():
     bench.figure("modcode", modcode)
     bench.figure("vce_min_v", results["min"][0])
     bench.figure("vce_max_v", results["max"][0])
+    bench.figure("held_drift_mv", drift.max() * 1e3)
     bench.figure("states", len(timeline.samples))
     bench.figure("hbts", len(hbts))
 
