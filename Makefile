@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: all logic layout pictures packages sizing sim blocks crossed mismatch-slow-hot test clean
+.PHONY: all logic layout pictures packages sizing sim blocks crossed rates mismatch-slow-hot test clean
 
 all: logic layout
 
@@ -63,6 +63,16 @@ build/crossed/headroom-%.txt: logic packages
 build/crossed/wakeup-%.txt: logic packages
 	mkdir -p build/crossed
 	run=$*; $(PYTHON) benches/wakeup.py --corner $${run%-*} --target $${run##*-} --folder build/crossed/wakeup-$* > $@.part 2>&1 && mv $@.part $@
+
+# the channel at 20 to 30 Gb/s at typical and slow_hot, outside CI (make -j2 rates runs two at a time)
+RATES := $(foreach corner,typical slow_hot,$(foreach gbps,20 22 24 26 28 30,build/rates/channel-$(corner)-$(gbps).txt))
+
+rates: $(RATES)
+	grep -H -E "^(errors|bits|eye_|swing_vpp|modcode)" $(RATES)
+
+build/rates/channel-%.txt: logic packages
+	mkdir -p build/rates
+	run=$*; $(PYTHON) benches/channel.py --corner $${run%-*} --gbps $${run##*-} --folder build/rates/channel-$* > $@.part 2>&1 && mv $@.part $@
 
 # 30 mismatch samples of the wake-up bench at slow_hot, 420 and 900 mV, judged at 3 sigma (hours of CPU)
 mismatch-slow-hot: logic packages

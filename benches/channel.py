@@ -24,8 +24,7 @@ def stream():
 
 def deck(setting, gbps):
     period = 1e-9 / gbps
-    # data changes on the clock's falling edge, so the input latch holds it mid-bit
-    times, levels = bench.edges(START - period / 2, period, stream())
+    times, levels = bench.data_edges(START, period, stream())
     lines = bench.supplies()
     lines += bench.differential_source("data", "dinp", "dinn", times, levels)
     lines += bench.clock_source(period, START)
@@ -82,9 +81,11 @@ def main():
     parser.add_argument("--plot")
     parser.add_argument("--extracted", nargs="*", default=[], metavar="BLOCK",
                         help="by hand, blocks simulated from build/extracted/BLOCK.spice, written by signoff extract")
+    parser.add_argument("--gbps", type=float, help="data rate, by hand (default 25, or SIGNOFF_GBPS)")
+    parser.add_argument("--folder", help="run folder, for runs by hand")
     args = parser.parse_args()
-    setting = bench.Setting(args.corner, extracted=args.extracted)
-    gbps = setting.parameter("gbps", 25)
+    setting = bench.Setting(args.corner, args.folder, extracted=args.extracted)
+    gbps = args.gbps or setting.parameter("gbps", 25)
 
     session = setting.session("channel", deck(setting, gbps))
     def quiet():

@@ -24,21 +24,18 @@ ADDER = ["xencoder.shiftyp", "xencoder.shiftyn", "xencoder.shiftdp", "xencoder.s
 
 
 def deck(setting, bits, period):
-    times, levels = bench.edges(START - period / 2, period, bits)
+    times, levels = bench.data_edges(START, period, bits)
     stop = START + len(bits) * period
-    high, low = -0.15, -0.45
-    lines = ["vvdd vdd 0 dc {vdd}", "vbench vbench 0 dc {vdd}", "vpd pd 0 dc 0",
+    lines = ["vvdd vdd 0 dc {vdd}", "vbench vbench 0 dc {vdd}", "vvlogic vlogic 0 dc {vlogic}",
              "iref0 mirror 0 dc 100u",
              "xmirror mirror mirror vbench vbench sg13_hv_pmos w=10u l=1u",
              "xcopy0 iref0 mirror vdd vdd sg13_hv_pmos w=10u l=1u",
              "xcopy1 iref1 mirror vdd vdd sg13_hv_pmos w=10u l=1u",
              "xcopy2 iref2 mirror vdd vdd sg13_hv_pmos w=10u l=1u"]
+    lines += bench.registers(["pd"])
     lines += bench.differential_source("data", "dinp", "dinn", times, levels)
-    lines += [f"vclockp clockp_open vdd pulse({low} {high} {START:.4e} 15p 15p {period / 2 - 15e-12:.4e} {period:.4e})",
-              "rclockp clockp_open clkinp 50",
-              f"vclockn clockn_open vdd pulse({high} {low} {START:.4e} 15p 15p {period / 2 - 15e-12:.4e} {period:.4e})",
-              "rclockn clockn_open clkinn 50",
-              "cpaddp dinp 0 30f", "cpaddn dinn 0 30f", "cpadcp clkinp 0 30f", "cpadcn clkinn 0 30f"]
+    lines += bench.clock_source(period, START)
+    lines += ["cpaddp dinp 0 30f", "cpaddn dinn 0 30f", "cpadcp clkinp 0 30f", "cpadcn clkinn 0 30f"]
     lines += ["xinbuf dinp dinn clkinp clkinn dp dn clkp clkn pd iref0 vdd 0 inbuf",
               "xprecoder dp dn clkp clkn yp yn pd iref1 vdd 0 precoder",
               "xencoder yp yn clkp clkn sp sn pd iref2 vdd 0 encoder"]
@@ -52,9 +49,9 @@ def deck(setting, bits, period):
     lines += [f".ic v(yp)={top} v(yn)={bottom} v(xprecoder.masterp)={bottom} v(xprecoder.mastern)={top}",
               f"+ v(xencoder.ap)={top} v(xencoder.an)={bottom} v(xencoder.delayp)={top} v(xencoder.delayn)={bottom}"]
     probes = " ".join(f"v({node})" for node in ["sp", "sn", *adder_nodes(setting)])
-    lines += [f".tran 0.5p {stop:.4e} 0 1p", f".save {probes}",
+    lines += [f".tran 0.5p {bench.instant(stop)} 0 1p", f".save {probes}",
               ".control", "run", "linearize", f"wrdata coding.txt {probes}", "quit", ".endc"]
-    return "\n".join(["* sugrix coding core", setting.header, setting.netlist, *lines, ".end", ""])
+    return "\n".join(["* sugrix coding core", setting.header, setting.netlist, f'.include "{bench.STANDARD_CELLS}"', *lines, ".end", ""])
 
 
 def netlist(setting, extracted):

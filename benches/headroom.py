@@ -58,7 +58,8 @@ class Timeline:
         start = self.now
         for index, bit in enumerate(bits):
             moment = start + index * PERIOD
-            self.data += [moment - PERIOD / 2, self.data[-1], moment - PERIOD / 2 + CLOCK_EDGE, bit]
+            change = moment - PERIOD / 2 + bench.DATA_SKEW
+            self.data += [change, self.data[-1], change + CLOCK_EDGE, bit]
             self.clock += [moment, 0, moment + CLOCK_EDGE, 1, moment + PERIOD / 2, 1, moment + PERIOD / 2 + CLOCK_EDGE, 0]
         self.now = start + len(bits) * PERIOD
         self.bursts.append((start - PERIOD, self.now + PERIOD))
@@ -107,7 +108,7 @@ def deck(setting, probes, waveforms):
     lines = bench.supplies()
     for name, node in (("clock", "clkin"), ("data", "din")):
         for side in "pn":
-            points = " ".join(f"{value:.9g}" for value in waveforms[name + side])
+            points = " ".join(map(bench.instant, waveforms[name + side]))
             lines += [f"v{name}{side} {name}{side}_open vdd pwl({points})", f"r{name}{side} {name}{side}_open {node}{side} 50"]
     lines += bench.registers(bench.CONTROLS, waveforms)
     lines += ["vcalclk calclk 0 dc 0"]

@@ -33,14 +33,16 @@ def logic_netlist():
 
 
 def data_start():
-    return FIRST_CAL_EDGE + (DONE_EDGE - 1) * CAL_PERIOD + 2e-9
+    """The data clock starts 2.25 ns after done's edge. On whole nanoseconds its corners would
+    meet the calibration clock's, which are built by another rule and land a hair away."""
+    return FIRST_CAL_EDGE + (DONE_EDGE - 1) * CAL_PERIOD + 2.25e-9
 
 
 def deck(setting, target_p, target_n):
     start = data_start()
     # pattern 0 1 0 1 gives the encoder states 0, +1, 0, -1
     bits = PATTERN * (PATTERNS + 1)
-    times, levels = bench.edges(start - DATA_PERIOD / 2, DATA_PERIOD, bits)
+    times, levels = bench.data_edges(start, DATA_PERIOD, bits)
     lines = bench.supplies()
     lines += bench.differential_source("data", "dinp", "dinn", times, levels)
     lines += bench.clock_source(DATA_PERIOD, start)

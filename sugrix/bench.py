@@ -28,6 +28,10 @@ FULL_TRIM_MODS = tuple(range(16))
 # with the kit's self-heating NaN in arm n's comparator (fast_hot_low, slow_hot 420 mV).
 STEP_LIMIT = 50e-12
 START_RELEASE = 18e-9
+# Data edges trail the clock's falling edges by 1 ps on purpose. ngspice finds a pulse's next
+# corner by adding to the present time, so a PWL point meant to meet it lands a hair away, and
+# the step after the first of the two collapses ('timestep too small').
+DATA_SKEW = 1e-12
 
 
 class Setting:
@@ -101,7 +105,7 @@ def registers(names, points=None):
     """Each control from a register: an ideal level through a kit buffer on vlogic, as a flip-flop's output stage."""
     lines = []
     for name in names:
-        waveform = " ".join(f"{value:.9g}" for value in (points or {}).get(name, [0, 0, 1, 0]))
+        waveform = " ".join(map(instant, (points or {}).get(name, [0, 0, 1, 0])))
         lines += [f"v{name} {name}_register 0 pwl({waveform})", f"xbuffer_{name} {name} {name}_register vlogic 0 sg13g2_buf_1"]
     return lines
 
@@ -133,7 +137,7 @@ def hold_steady(session, levels):
 def start_state(node):
     """Sets the precoder's start state. Its toggle flip-flop would otherwise resolve from balance
     as the tails come up, and swap the sub-eyes between runs. The pull is gone before any clock."""
-    return [f"iprecoderstart {node} 0 pwl(0 100u {START_RELEASE:.4e} 100u {START_RELEASE + 1e-10:.4e} 0)"]
+    return [f"iprecoderstart {node} 0 pwl(0 100u {instant(START_RELEASE)} 100u {instant(START_RELEASE + 1e-10)} 0)"]
 
 
 def segment_ends(count, warmup=WARMUP, segment=TRIM_SEGMENT):
@@ -214,8 +218,8 @@ def calibrated_codes(setting, modcode, target_mv, levels):
 def differential_source(name, positive, negative, times, levels):
     """A 100 ohm differential source whose open-circuit sides swing 0.15 V and 0.45 V below vdd."""
     high, low = -0.15, -0.45
-    points_p = " ".join(f"{time:.4e} {high if level else low}" for time, level in zip(times, levels))
-    points_n = " ".join(f"{time:.4e} {low if level else high}" for time, level in zip(times, levels))
+    points_p = " ".join(f"{instant(time)} {high if level else low}" for time, level in zip(times, levels))
+    points_n = " ".join(f"{instant(time)} {low if level else high}" for time, level in zip(times, levels))
     return [f"v{name}p {name}p_open vdd pwl({points_p})", f"r{name}p {name}p_open {positive} 50",
             f"v{name}n {name}n_open vdd pwl({points_n})", f"r{name}n {name}n_open {negative} 50"]
 
@@ -224,9 +228,10 @@ def clock_source(period, start):
     """The data clock, a 100 ohm differential source with 15 ps edges, rising first at start."""
     high, low = -0.15, -0.45
     width = period / 2 - 15e-12
-    return [f"vclockp clockp_open vdd pulse({low} {high} {start:.4e} 15p 15p {width:.4e} {period:.4e})",
+    timing = " ".join(map(instant, (start, 15e-12, 15e-12, width, period)))
+    return [f"vclockp clockp_open vdd pulse({low} {high} {timing})",
             "rclockp clockp_open clkinp 50",
-            f"vclockn clockn_open vdd pulse({high} {low} {start:.4e} 15p 15p {width:.4e} {period:.4e})",
+            f"vclockn clockn_open vdd pulse({high} {low} {timing})",
             "rclockn clockn_open clkinn 50"]
 
 
@@ -252,6 +257,17 @@ def hold_data(session):
     high, low = -0.15, -0.45
     session.alter("vdatap", "pwl", [0, low, 1.0, low])
     session.alter("vdatan", "pwl", [0, high, 1.0, high])
+
+
+def instant(moment):
+    """A time or level for a deck, with every digit of the float."""
+    return f"{moment:.17g}"
+
+
+def data_edges(clock_start, period, levels):
+    """Breakpoints of a data stream that changes DATA_SKEW after each falling edge of a clock
+    that first rises at clock_start, so that the input latch holds each bit mid-bit."""
+    return edges(clock_start - period / 2 + DATA_SKEW, period, levels)
 
 
 def edges(start, period, levels, edge=15e-12, first=0):

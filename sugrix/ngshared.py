@@ -33,6 +33,16 @@ class SimulationError(RuntimeError):
     pass
 
 
+def alter_command(device, parameter, values):
+    """Times go in with every digit, so that an altered edge lands where the bench built it."""
+    return f"alter @{device}[{parameter}] = [ {' '.join(f'{value:.17g}' for value in values)} ]"
+
+
+def transient_command(step, stop, tmax):
+    """The stop time is a breakpoint too, often on a clock corner, so it keeps every digit."""
+    return f"tran {step:.4g} {stop:.17g} 0 {tmax:.4g} uic"
+
+
 class Session:
     """One circuit loaded into ngspice; commands run in this thread, one at a time."""
 
@@ -124,7 +134,7 @@ class Session:
         """
         if len(values) > 200:
             raise SimulationError(f"{len(values)} numbers for @{device}[{parameter}]; ngspice keeps 200")
-        self.command(f"alter @{device}[{parameter}] = [ {' '.join(f'{value:.9g}' for value in values)} ]")
+        self.command(alter_command(device, parameter, values))
         start = len(self.lines)
         self.command(f"print @{device}[{parameter}]")
         text = " ".join(re.sub(r"^std(?:out|err) ", "", line) for line in self.lines[start:])
@@ -138,7 +148,7 @@ class Session:
 
     def transient(self, step, stop, tmax):
         self.progress, self.stop = [(time.process_time(), 0.0)], stop
-        self.command(f"tran {step:.4g} {stop:.6g} 0 {tmax:.4g} uic")
+        self.command(transient_command(step, stop, tmax))
         self.progress.append((time.process_time(), 1.0))
         self.usage = self.rusage()
         print(f"# rusage: {self.usage['iterations']} iterations, {self.usage['points']} points,"
