@@ -61,8 +61,10 @@ def deck(setting, target_p, target_n):
 def calibration_clock(session, edges_at, vlogic):
     """The calibration clock, low but for a rising edge at each moment given and a 50 % high time."""
     points = [0.0, 0.0]
+    # times on a whole picosecond, whose short numbers keep the alter within ngspice's command length
+    edges_at = [round(moment * 1e12) / 1e12 for moment in edges_at]
     for moment, following in zip(edges_at, list(edges_at[1:]) + [None]):
-        high_time = (following - moment) / 2 if following else CAL_PERIOD / 2
+        high_time = round((following - moment) * 1e12) / 2e12 if following else CAL_PERIOD / 2
         points += [moment, 0.0, moment + CAL_EDGE, vlogic, moment + high_time, vlogic, moment + high_time + CAL_EDGE, 0.0]
     points += [points[-2] + 1.0, 0.0]
     session.alter("vcalclk", "pwl", points)

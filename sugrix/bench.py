@@ -260,8 +260,8 @@ def hold_data(session):
 
 
 def instant(moment):
-    """A time or level for a deck, with every digit of the float."""
-    return f"{moment:.17g}"
+    """A time or level for a deck, exact, as the session's alters write them."""
+    return repr(float(moment))
 
 
 def data_edges(clock_start, period, levels):

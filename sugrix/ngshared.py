@@ -15,6 +15,7 @@ import numpy as np
 from . import spice
 
 LIBRARY = "libngspice.so.0"
+COMMAND_LENGTH = 900
 FAILURE = re.compile(r"(?i)^(?:error\b|error:|fatal\b)|timestep too small|simulation\(s\) aborted|interrupted due to error|"
                      r"no such command|could not find a valid modelname|unable to open|is not a valid .* line|^undefined parameter|"
                      r"^too (?:few|many) parameters for subcircuit")
@@ -34,8 +35,12 @@ class SimulationError(RuntimeError):
 
 
 def alter_command(device, parameter, values):
-    """Times go in with every digit, so that an altered edge lands where the bench built it."""
-    return f"alter @{device}[{parameter}] = [ {' '.join(f'{value:.17g}' for value in values)} ]"
+    """Numbers go in exact, so that an altered pulse keeps its period over hundreds of cycles.
+    ngspice cuts a command after about 1000 characters and reads the rest as one broken number."""
+    command = f"alter @{device}[{parameter}] = [ {' '.join(repr(float(value)) for value in values)} ]"
+    if len(command) > COMMAND_LENGTH:
+        raise SimulationError(f"{len(command)} characters to alter @{device}[{parameter}]; ngspice keeps about 1000")
+    return command
 
 
 def transient_command(step, stop, tmax):

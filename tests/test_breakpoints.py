@@ -168,3 +168,8 @@ def test_plain_deck(path):
     assert table, "no source with a waveform found"
     for stop, tmax in breakpoints.transients(text):
         assert describe(breakpoints.close_pairs(table, stop, tmax)) == []
+
+
+def test_long_alter_is_refused():
+    with pytest.raises(ngshared.SimulationError):
+        ngshared.alter_command("vcalclk", "pwl", [index * 1.0000000000000001e-9 + 1.2345678901234567e-13 for index in range(60)])
