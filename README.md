@@ -46,7 +46,7 @@ The worst value over the corners is given with where it falls. Rows marked open 
 | Middle level off the midpoint of the outer levels | at most 5 % | 12.3 % (3.7 % at slow_hot) | fast_cold | open |
 | Ripple in runs of middle symbols | at most 15 % | 30.6 % (25.1 % least) | slow_cold | open |
 | Comparator offset (stretch, reported) | none | sample 8 stops, so no figure | typical | not measured |
-| PRBS7 errors at 28 Gb/s (stretch) | 0 | the run stops | typical | not measured |
+| PRBS7 errors at 28 Gb/s (stretch) | 0 | the run stops (a bench fault, since mended) | typical | not measured in this run |
 | Crossing level off ideal (stretch) | at most 5 % | 30.8 % | fast_cold | missed |
 | Precoder drawn: errors, bits, DRC, LVS | 0, 127, clean, match | 0 of 127, clean, match | all corners | met |
 | Encoder drawn: errors, bits, DRC, LVS | 0, 127, clean, match | 0 of 127, clean, match | all corners | met |
@@ -54,12 +54,13 @@ The worst value over the corners is given with where it falls. Rows marked open 
 | Model agreement, logic bench, reset test, flow slack and routing | | not built yet | | open |
 
 Every wake-up run of the corners, of the mismatch samples and with unequal targets
-finished in this run. Two runs still stop in the kit's self-heated HBT model ('The
-temperature limiting function received NaN', then 'timestep too small') in the
-comparator: comparator bench sample 8 (input device `xqs1`) and the 28 Gb/s channel run
-(arm p's preamplifier cascode `xcascp`, 22.6 ns into its trim). The same stop came in two
-runs by hand, at a crossing and in the slow_hot mismatch run, so its cause is not removed
-(`doc/failures.md`). The planted faults are caught: the input buffer's swapped data pair
+finished in this run. Comparator bench sample 8 stops in the kit's self-heated HBT model
+('The temperature limiting function received NaN', then 'timestep too small') in the
+input device `xqs1`, and the same stop came in two wake-up runs by hand, at a crossing
+and in the slow_hot mismatch run, so its cause is not removed (`doc/failures.md`). The
+28 Gb/s channel run stopped for another reason, two source corners a hair apart in the
+bench, and since the bench was mended it finishes at typical with 0 errors, eyes of 86.2
+and 87.5 % and 1.618 Vpp (by hand on commit fa287c9, schematic, see Data rates). The planted faults are caught: the input buffer's swapped data pair
 by prbs_errors_typical, the precoder's schematic slip and the encoder's doubled track
 transistor by the drawn blocks' LVS. Balancing the drawn core's tracks brought the adder
 skew within 3 ps, and with it the ripple in runs of middle symbols fell from 62.7 to
@@ -102,9 +103,9 @@ with y. Every port is labelled on Metal4 in the top cell.
 `signoff/precoder.toml` and `signoff/encoder.toml` judge each drawn block alone: zero
 errors in the kit's KLayout DRC deck, an LVS match, and the `coding` bench (PRBS7 at
 25 Gb/s through the input buffer, precoder and encoder, the drawn block extracted, the
-other two as schematics, symbols at the adder output decoded by magnitude). That bench
-still holds `pd` low from an ideal source rather than through a kit buffer, unlike the
-channel benches. In
+other two as schematics, symbols at the adder output decoded by magnitude). Like the
+channel benches, it holds `pd` low from a register level through a kit buffer on vlogic.
+In
 `signoff/sugrix.toml` both blocks carry their layout, so every channel row runs on the
 extracted core, and the wiring between the coding blocks is an estimated load in
 `cells/sugrix.spice` (10 fF on each side of y, 15 fF on each clock line).
@@ -180,7 +181,9 @@ run that finished.
 
 At fast_devices_slow_passives the wake-up finished its calibration and stopped 3 ns into
 data (120.0 ns, as the calibration clock falls), with 'timestep too small' in arm n's
-comparator follower `xefm`, the failure of the kit's self-heated HBT model described in
+comparator follower `xefm`. No two source corners lie a hair apart there. Run again with
+the mended sources on commit e827b4d, it stopped in the same follower at 122.272 ns, 5 ns
+into data, so this is the failure of the kit's self-heated HBT model described in
 `doc/failures.md`. This case is listed in `signoff/pending`.
 
 ### CPU time of each bench
@@ -213,6 +216,35 @@ the longer times was not looked into. A wake-up run at typical spends about a th
 a quarter calibrating and a third in its 10 ns of data (runs by hand, which print each
 phase's seconds), where every data edge takes steps of 0.3 to 1 ps.
 
+## Data rates
+
+`make -j2 rates` runs the channel bench at 20 to 30 Gb/s in steps of 2 Gb/s at typical and
+slow_hot (`--gbps`), outside CI, with every block on its schematic, mid-scale bias codes
+and the trimmed mod code (7 at typical, 6 at slow_hot). Each run writes its figures to
+`build/rates/`. These runs were made on commit e827b4d, the 28 Gb/s run at typical on
+fa287c9, whose sources place the same breakpoints. Every run finished with 0 errors in
+127 bits. Only 25 Gb/s is a limit of the specification.
+
+| Rate | Corner | Errors | Upper eye (%) | Lower eye (%) | Swing (V) |
+|---|---|---|---|---|---|
+| 20 Gb/s | typical | 0 | 90.5 | 91.4 | 1.612 |
+| 22 Gb/s | typical | 0 | 88.0 | 90.6 | 1.594 |
+| 24 Gb/s | typical | 0 | 86.7 | 90.0 | 1.602 |
+| 26 Gb/s | typical | 0 | 86.7 | 89.5 | 1.608 |
+| 28 Gb/s | typical | 0 | 86.2 | 87.5 | 1.618 |
+| 30 Gb/s | typical | 0 | 86.0 | 86.6 | 1.625 |
+| 20 Gb/s | slow_hot | 0 | 84.4 | 85.7 | 1.576 |
+| 22 Gb/s | slow_hot | 0 | 80.8 | 81.6 | 1.556 |
+| 24 Gb/s | slow_hot | 0 | 77.3 | 77.3 | 1.539 |
+| 26 Gb/s | slow_hot | 0 | 74.3 | 73.8 | 1.524 |
+| 28 Gb/s | slow_hot | 0 | 69.8 | 70.4 | 1.510 |
+| 30 Gb/s | slow_hot | 0 | 63.1 | 63.0 | 1.491 |
+
+At slow_hot the eyes close steadily with rate, from 84 to 63 %, and the swing falls from
+1.576 to 1.491 V, just above the swing row's lower limit at 30 Gb/s. At typical they stay between
+86 and 91 %. Before the bench's sources were mended these rates stopped a few edges after
+the data clock started (`doc/failures.md`).
+
 ## Commands
 
 | Command | What it does |
@@ -221,6 +253,7 @@ phase's seconds), where every data edge takes steps of 0.3 to 1 ps.
 | `make sim` | Installs the Python packages, then runs the channel bench at the typical corner (`CORNER=slow_hot` for another) and writes the eye plot to `build/eye_typical.png` (about 8 minutes on one core) |
 | `make test` | Installs the Python packages, runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make pictures` | Draws the layout pictures in `doc/` |
+| `make -j2 rates` | The channel bench at 20 to 30 Gb/s at typical and slow_hot (12 runs, about 70 core-minutes) |
 | `make -j4 crossed` | Channel, headroom and wake-up benches at the four crossings (14 runs, about four core-hours) |
 | `make mismatch-slow-hot` | The wake-up bench over 30 mismatch samples at slow_hot for 420 and 900 mV, judged at 3 sigma against 35 mV (about 14 core-hours, 92 minutes with `JOBS=7`) |
 | `make blocks` | The block benches in `benches/blocks/` at one corner |
@@ -250,8 +283,8 @@ signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`
 ## How the benches drive the channel
 
 The benches drive the channel as it will sit in the system. Data and clock arrive as
-100 ohm differential sources with 15 ps edges (25 GHz clock, data changing on its
-falling edge). Each output sees 50 fF of pad, a 0.2 nH bond wire with Q = 10 at
+100 ohm differential sources with 15 ps edges (25 GHz clock, data changing 1 ps after
+its falling edge, so that no corner of one source falls a hair away from another's). Each output sees 50 fF of pad, a 0.2 nH bond wire with Q = 10 at
 12.5 GHz, and an EAM arm (a junction to vcc of 80 fF zero-bias capacitance, VJ 0.8 V,
 M 0.5, with 10 ohm in series). Each block's 100 uA `iref` comes from a copy of a PMOS
 mirror on vdd. The mirror's own master branch stands for the reference generator
@@ -297,7 +330,7 @@ clock once in its high phase for each state, and then sends 24 bits of PRBS7 at
 those bursts. It prints the worst device and its state.
 
 The wake-up bench raises `en` with the data clock stopped and the calibration clock at
-100 MHz. `done` is taken at its first rise after `en`. The data clock starts 2 ns after
+100 MHz. `done` is taken at its first rise after `en`. The data clock starts 2.25 ns after
 the edge on which `done` rises and sends the pattern 0 1 0 1 at 1 GHz, which gives the
 encoder states 0, +1, 0 and -1, so the channel never rests in one outer state after the
 calibration. Each arm's level is the mean over whole pattern periods from two bits after

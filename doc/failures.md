@@ -321,3 +321,57 @@ so the first comparator was kept.
 **The second cut cost the eye at slow_hot.** See the coding-core record in
 `doc/plans/coding-core.md`: 53 % eyes at slow_hot with the extracted core and 46 % at the
 420 mV codes, so it was not adopted.
+
+## Runs that stop
+
+**The channel stopped at data rates whose period is not a round number.** At 22 and
+28 Gb/s the channel bench stopped with 'timestep too small' a few edges after the data
+clock started, in a different device each time, and at the same simulated time at
+typical and slow_hot. Data changes on the clock's falling edge, but the data PWL was
+printed to five digits and the clock's pulse altered to nine, so the two breakpoints of
+each such edge landed about 2e-19 s apart (first at 22.25 ns at 22 Gb/s and at 22.625 ns
+at 28 Gb/s, found by placing the former sources' breakpoints as ngspice places them).
+ngspice merges breakpoints closer than 1e-10 of the largest step, 2e-21 s at 20 ps, and
+after the first of two that lie further apart it takes a tenth of their distance as its
+next step, which is below its least step of 1e-11 of the largest step. The 2.5e-23 s
+step in the message is that least step cut by eight, so it marks every stop of a run
+with 20 ps steps and says nothing of the cause.
+
+The data edges now trail the clock's falling edges by 1 ps, and every time in a deck or
+an alter is written exact. We kept the edges apart rather than on one grid, because a
+pulse's next corner is found by adding to the present time, so a PWL point meant to meet
+it agrees only to a few units in the last place, and that margin against the merge
+distance is thin where the step limit is small (1e-22 s at the coding bench's 1 ps). A
+test places the breakpoints of every bench's sources, transient by transient, and fails
+on two distinct ones closer than 1 fs. On commit fa287c9 the channel at 28 Gb/s and
+typical then gave 0 errors, eyes of 86.2 and 87.5 % and 1.618 Vpp (schematic). At
+25 Gb/s and typical the 1 ps moved the eyes by less than 0.03 % and the swing by 0.3 mV,
+and the data transient took 50,220 Newton iterations against 49,078 (schematic, commit
+e827b4d against 33fcacb).
+
+**An alter of exact numbers lost its tail.** Exact times took the calibration clock's
+alter past about 1000 characters, where ngspice cuts a command and reads what is left
+of the last number as 3.7. The read-back check stopped the run (65 numbers for 108). The
+calibration clock's edges now sit on whole picoseconds, and an alter longer than 900
+characters is refused before ngspice sees it.
+
+**The other stops, checked for close breakpoints.** Four stops had been put down to the
+kit's self-heated HBT. For each we placed the breakpoints of the former sources around
+the stop, and ran the case again after the fix (schematic, every run by hand).
+
+| Run | Stop as reported | Breakpoints near it | After the fix |
+|---|---|---|---|
+| Channel, 28 Gb/s, typical | `xcascp` of arm p's comparator, 22.625 ns | a data edge and a clock corner 2.4e-19 s apart | finishes, 0 errors |
+| Wake-up, fast_devices_slow_passives, 420 mV | `xefm`, 120.0 ns, as the calibration clock falls | the calibration and data clock corners on one float, merged | stops in `xefm` at 122.272 ns, 7 ps after a data clock corner |
+| Comparator bench, mismatch sample 8, typical | `xqs1` | the clock's fall ended 14 ps before, no two corners within 100 ps | stops in `xqs1` at 510.114 ns, its deck unchanged |
+| Wake-up, slow_hot, 420 mV, mismatch seed 23 | `xefm`, 110.1 ns | the calibration clock's fall ended 38 ps before, no second corner near | stops in `xefm` at 110.138 ns |
+
+Only the channel's stop came from the bench. Run again on commit 33fcacb, before the
+fix, it stopped at 22.625 ns of the data transient (it had been reported as in the trim)
+in the same device, and ngspice printed no NaN before it. In the three others ngspice
+reports 'The temperature limiting function received NaN' at the stop, no second
+breakpoint lies near it, and the wake-up at the crossing moved with the data clock's start (now 2.25 ns
+after `done`, off the calibration clock's corners) without going away. They remain the
+kit's self-heated npn13G2 failing in the comparator's low-current devices, as described
+under the comparator above, and stay listed. The comparator sample 8 with the largest
+step cut from 20 to 10 ps and to 5 ps COMPARATOR_RESULT.
