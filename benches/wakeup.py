@@ -33,8 +33,8 @@ def logic_netlist():
 
 
 def data_start():
-    """The data clock starts 2.25 ns after done's edge. On whole nanoseconds its corners would
-    meet the calibration clock's, which are built by another rule and land a hair away."""
+    """The data clock starts 2.25 ns after done's edge, which keeps its corners 250 ps off the
+    calibration clock's. A PWL and a pulse place a shared corner by different sums."""
     return FIRST_CAL_EDGE + (DONE_EDGE - 1) * CAL_PERIOD + 2.25e-9
 
 

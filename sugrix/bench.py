@@ -25,12 +25,13 @@ TRIM_BIAS_HIGH = 16
 TRIM_MODS = (0, 1, 2, 4, 8)
 FULL_TRIM_MODS = tuple(range(16))
 # Longer steps into a control or clock edge stopped the trims and the wake-up data phase
-# with the kit's self-heating NaN in arm n's comparator (fast_hot_low, slow_hot 420 mV).
+# with the kit's self-heating NaN in arm n's comparator (fast_hot_low, slow_hot 420 mV), and
+# 200 ps still does with every source corner well apart.
 STEP_LIMIT = 50e-12
 START_RELEASE = 18e-9
 # Data edges trail the clock's falling edges by 1 ps on purpose. ngspice finds a pulse's next
-# corner by adding to the present time, so a PWL point meant to meet it lands a hair away, and
-# the step after the first of the two collapses ('timestep too small').
+# corner by adding to the present time, so a PWL point meant to meet it can land a hair away,
+# and the step after the first of the two collapses ('timestep too small').
 DATA_SKEW = 1e-12
 
 

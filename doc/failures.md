@@ -361,7 +361,7 @@ the stop, and ran the case again after the fix (schematic, every run by hand).
 
 | Run | Stop as reported | Breakpoints near it | After the fix |
 |---|---|---|---|
-| Channel, 28 Gb/s, typical | `xcascp` of arm p's comparator, 22.625 ns | a data edge and a clock corner 2.4e-19 s apart | finishes, 0 errors |
+| Channel, 28 Gb/s, typical | `xcascp` of arm p's comparator, 22.6 ns into its trim | a data edge and a clock corner 2.4e-19 s apart | finishes, 0 errors |
 | Wake-up, fast_devices_slow_passives, 420 mV | `xefm`, 120.0 ns, as the calibration clock falls | the calibration and data clock corners on one float, merged | stops in `xefm` at 122.272 ns, 7 ps after a data clock corner |
 | Comparator bench, mismatch sample 8, typical | `xqs1` | the clock's fall ended 14 ps before, no two corners within 100 ps | stops in `xqs1` at 510.114 ns, its deck unchanged |
 | Wake-up, slow_hot, 420 mV, mismatch seed 23 | `xefm`, 110.1 ns | the calibration clock's fall ended 38 ps before, no second corner near | stops in `xefm` at 110.138 ns |
@@ -370,8 +370,16 @@ Only the channel's stop came from the bench. Run again on commit 33fcacb, before
 fix, it stopped at 22.625 ns of the data transient (it had been reported as in the trim)
 in the same device, and ngspice printed no NaN before it. In the three others ngspice
 reports 'The temperature limiting function received NaN' at the stop, no second
-breakpoint lies near it, and the wake-up at the crossing moved with the data clock's start (now 2.25 ns
-after `done`, off the calibration clock's corners) without going away. They remain the
+breakpoint lies near it, and the wake-up at the crossing moved with the data clock's
+start (now 2.25 ns after `done`, off the calibration clock's corners) without going
+away. They remain the
 kit's self-heated npn13G2 failing in the comparator's low-current devices, as described
-under the comparator above, and stay listed. The comparator sample 8 with the largest
-step cut from 20 to 10 ps and to 5 ps COMPARATOR_RESULT.
+under the comparator above, and stay listed. With the comparator bench's largest step cut
+from 20 to 10 ps (by hand, its deck otherwise unchanged), sample 8 finished with an offset
+of -1.0 mV, so a shorter step again makes the stop rarer. The other seven samples were
+not run with it, and the bench keeps its 20 ps.
+
+**The 50 ps step limit is still needed.** With the mended sources and a 200 ps largest
+step in the trim and the wake-up transient, the wake-up at slow_hot, 420 mV (no mismatch)
+stopped with the self-heating NaN in `xefm` at 118.25 ns, on the data clock's second
+rising edge, the case that the 50 ps limit first mended.
