@@ -347,7 +347,9 @@ on two distinct ones closer than 1 fs. On commit fa287c9 the channel at 28 Gb/s 
 typical then gave 0 errors, eyes of 86.2 and 87.5 % and 1.618 Vpp (schematic). At
 25 Gb/s and typical the 1 ps moved the eyes by less than 0.03 % and the swing by 0.3 mV,
 and the data transient took 50,220 Newton iterations against 49,078 (schematic, commit
-e827b4d against 33fcacb).
+e827b4d against 33fcacb). The wake-up at typical, 660 mV, whose data clock now starts
+2.25 ns after `done`, moved from 5.30 to 5.57 mV of level error with the same 111.263 ns,
+and its wake-up transient took 35,273 iterations against 34,792 (same commits).
 
 **An alter of exact numbers lost its tail.** Exact times took the calibration clock's
 alter past about 1000 characters, where ngspice cuts a command and reads what is left
@@ -375,8 +377,8 @@ start (now 2.25 ns after `done`, off the calibration clock's corners) without go
 away. They remain the
 kit's self-heated npn13G2 failing in the comparator's low-current devices, as described
 under the comparator above, and stay listed. With the comparator bench's largest step cut
-from 20 to 10 ps (by hand, its deck otherwise unchanged), sample 8 finished with an offset
-of -1.0 mV, so a shorter step again makes the stop rarer. The other seven samples were
+from 20 to 10 ps, and to 5 ps (by hand, its deck otherwise unchanged), sample 8 finished
+both times with an offset of -1.0 mV, so a shorter step again makes the stop rarer. The other seven samples were
 not run with it, and the bench keeps its 20 ps.
 
 **The 50 ps step limit is still needed.** With the mended sources and a 200 ps largest
