@@ -24,8 +24,7 @@ def stream():
 
 def deck(setting, gbps):
     period = 1e-9 / gbps
-    # data changes on the clock's falling edge, so the input latch holds it mid-bit
-    times, levels = bench.edges(START - period / 2, period, stream())
+    times, levels = bench.data_edges(START, period, stream())
     lines = bench.supplies()
     lines += bench.differential_source("data", "dinp", "dinn", times, levels)
     lines += bench.clock_source(period, START)
@@ -85,9 +84,11 @@ def main():
     parser.add_argument("--full-trim", action="store_true",
                         help="by hand, the trim holds all 16 mod codes rather than code 0 and each single bit")
     parser.add_argument("--trim-only", action="store_true", help="by hand, stop after the trim")
+    parser.add_argument("--gbps", type=float, help="data rate, by hand (default 25, or SIGNOFF_GBPS)")
+    parser.add_argument("--folder", help="run folder, for runs by hand")
     args = parser.parse_args()
-    setting = bench.Setting(args.corner, extracted=args.extracted)
-    gbps = setting.parameter("gbps", 25)
+    setting = bench.Setting(args.corner, args.folder, extracted=args.extracted)
+    gbps = args.gbps or setting.parameter("gbps", 25)
 
     session = setting.session("channel", deck(setting, gbps))
     def quiet():

@@ -35,14 +35,16 @@ def logic_netlist(setting):
 
 
 def data_start():
-    return FIRST_CAL_EDGE + (DONE_EDGE - 1) * CAL_PERIOD + 2e-9
+    """The data clock starts 2.25 ns after done's edge, which keeps its corners 250 ps off the
+    calibration clock's. A PWL and a pulse place a shared corner by different sums."""
+    return FIRST_CAL_EDGE + (DONE_EDGE - 1) * CAL_PERIOD + 2.25e-9
 
 
 def deck(setting, target_p, target_n):
     start = data_start()
     # pattern 0 1 0 1 gives the encoder states 0, +1, 0, -1
     bits = PATTERN * (PATTERNS + 1)
-    times, levels = bench.edges(start - DATA_PERIOD / 2, DATA_PERIOD, bits)
+    times, levels = bench.data_edges(start, DATA_PERIOD, bits)
     lines = bench.supplies()
     lines += bench.differential_source("data", "dinp", "dinn", times, levels)
     lines += bench.clock_source(DATA_PERIOD, start)
@@ -61,8 +63,10 @@ def deck(setting, target_p, target_n):
 def calibration_clock(session, edges_at, vlogic):
     """The calibration clock, low but for a rising edge at each moment given and a 50 % high time."""
     points = [0.0, 0.0]
+    # times on a whole picosecond, whose short numbers keep the alter within ngspice's command length
+    edges_at = [round(moment * 1e12) / 1e12 for moment in edges_at]
     for moment, following in zip(edges_at, list(edges_at[1:]) + [None]):
-        high_time = (following - moment) / 2 if following else CAL_PERIOD / 2
+        high_time = round((following - moment) * 1e12) / 2e12 if following else CAL_PERIOD / 2
         points += [moment, 0.0, moment + CAL_EDGE, vlogic, moment + high_time, vlogic, moment + high_time + CAL_EDGE, 0.0]
     points += [points[-2] + 1.0, 0.0]
     session.alter("vcalclk", "pwl", points)

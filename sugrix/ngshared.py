@@ -15,6 +15,7 @@ import numpy as np
 from . import spice
 
 LIBRARY = "libngspice.so.0"
+COMMAND_LENGTH = 900
 FAILURE = re.compile(r"(?i)^(?:error\b|error:|fatal\b)|timestep too small|simulation\(s\) aborted|interrupted due to error|"
                      r"no such command|could not find a valid modelname|unable to open|is not a valid .* line|^undefined parameter|"
                      r"^too (?:few|many) parameters for subcircuit")
@@ -31,6 +32,20 @@ class _Vector(ctypes.Structure):
 
 class SimulationError(RuntimeError):
     pass
+
+
+def alter_command(device, parameter, values):
+    """Numbers go in exact, so that an altered pulse keeps its period over hundreds of cycles.
+    ngspice cuts a command after about 1000 characters and reads the rest as one broken number."""
+    command = f"alter @{device}[{parameter}] = [ {' '.join(repr(float(value)) for value in values)} ]"
+    if len(command) > COMMAND_LENGTH:
+        raise SimulationError(f"{len(command)} characters to alter @{device}[{parameter}]; ngspice keeps about 1000")
+    return command
+
+
+def transient_command(step, stop, tmax):
+    """The stop time is a breakpoint too, often on a clock corner, so it keeps every digit."""
+    return f"tran {step:.4g} {stop:.17g} 0 {tmax:.4g} uic"
 
 
 class Session:
@@ -124,7 +139,7 @@ class Session:
         """
         if len(values) > 200:
             raise SimulationError(f"{len(values)} numbers for @{device}[{parameter}]; ngspice keeps 200")
-        self.command(f"alter @{device}[{parameter}] = [ {' '.join(f'{value:.9g}' for value in values)} ]")
+        self.command(alter_command(device, parameter, values))
         start = len(self.lines)
         self.command(f"print @{device}[{parameter}]")
         text = " ".join(re.sub(r"^std(?:out|err) ", "", line) for line in self.lines[start:])
@@ -138,7 +153,7 @@ class Session:
 
     def transient(self, step, stop, tmax):
         self.progress, self.stop = [(time.process_time(), 0.0)], stop
-        self.command(f"tran {step:.4g} {stop:.6g} 0 {tmax:.4g} uic")
+        self.command(transient_command(step, stop, tmax))
         self.progress.append((time.process_time(), 1.0))
         self.usage = self.rusage()
         print(f"# rusage: {self.usage['iterations']} iterations, {self.usage['points']} points,"
