@@ -44,6 +44,11 @@ class Recorder:
         self.pairs = breakpoints.close_pairs(self.table, self.stop, float(words[4]))
         raise Captured
 
+    def command(self, text):
+        # options such as xtrtol place no breakpoint; anything else would need modelling here
+        if not text.startswith("set "):
+            raise AssertionError(f"the recorder does not know the command '{text}'")
+
     def seconds(self, start, stop):
         return 0.0
 
