@@ -118,7 +118,7 @@ def test_channel(gbps):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_wakeup(monkeypatch, corner):
     opened = recorded(monkeypatch)
-    monkeypatch.setattr(wakeup, "trim", lambda setting, session: (8, None, None))
+    monkeypatch.setattr(wakeup, "trim", lambda setting, session, mods=bench.TRIM_MODS: (8, None, None))
     monkeypatch.setattr(sys, "argv", ["wakeup.py", "--corner", corner, "--target", "420"])
     captured(wakeup.main)
     recorder = opened[0]
@@ -139,7 +139,7 @@ def test_headroom(monkeypatch):
     captured(headroom.main)
     assert describe(opened[0].pairs) == []
 
-    monkeypatch.setattr(bench, "trim_mod_code", lambda setting, session, quiet: (8, None, None, None))
+    monkeypatch.setattr(bench, "trim_mod_code", lambda setting, session, quiet, mods=bench.TRIM_MODS: (8, None, None, None))
     captured(headroom.main)
     assert opened[1].stop > 100e-9
     assert describe(opened[1].pairs) == []
