@@ -46,6 +46,7 @@ xdut dinp dinn clkinp clkinn outp outn refp refn calclk en mod0 mod1 mod2 mod3 d
 + iref0 iref1 iref2 iref3 iref4 iref5 iref6 vdd vcc vlogic 0 sugrix
 
 .tran 50p 120n 0 50p uic
+.option acct
 .save i(vvdd) i(vvcc) i(vvlogic)
 .meas tran idd avg i(vvdd) from=60n to=120n
 .meas tran icc avg i(vvcc) from=60n to=120n

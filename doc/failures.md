@@ -182,9 +182,13 @@ data clock edge with 'The temperature limiting function received NaN' and 'times
 small' in the 10 uA follower `xefm` of arm n's comparator, whose bias was normal at that
 moment (2.18 V base, 1.38 V emitter). A 50 uA follower stopped at the same edge, and so did
 a start 3 ns after the edge, while a start 2 ns after it ran through (13.3 mV). The stop
-is the kit's self-heating model failing in a Newton iteration, not a circuit state we can
-see, so the bench keeps the 2 ns start and the follower stays at 10 uA. A wake-up run that
-stops is a failed run, and the row then stands open.
+was put down to the kit's self-heating model failing in a Newton iteration, so the bench
+kept the 2 ns start and the follower stayed at 10 uA. That edge was a falling edge of the
+data clock, on which the data PWL, written to five digits, changed a hair away from the
+clock's pulse corner, the cause later found for the channel's stops (below, under Runs
+that stop). The case was not run again with the mended sources, so the kit's model is
+not shown to be its cause. A wake-up run that stops is a failed run, and the row then
+stands open.
 
 **The self-heating stop came from long steps into an edge.** The stop follows no circuit
 state. At slow_hot with a 420 mV target the last accepted point before it, 123.82 ns, had
@@ -385,3 +389,48 @@ not run with it, and the bench keeps its 20 ps.
 step in the trim and the wake-up transient, the wake-up at slow_hot, 420 mV (no mismatch)
 stopped with the self-heating NaN in `xefm` at 118.25 ns, on the data clock's second
 rising edge, the case that the 50 ps limit first mended.
+
+## Sign-off time
+
+**Icarus could not serve the wake-up bench.** bias_cal was first to run through d_cosim
+and Icarus, but the Icarus library refuses a second simulation in one process ('This VVP
+simulation has already run and can not be reused'), and the bench runs a trim and then the
+wake-up transient on one loaded circuit. It also found no ports on the wrapper. The
+wake-up bench runs the synthesised netlist as XSPICE gates instead (`rtl/xspice_netlist.py`).
+
+**A later fall overtook an earlier rise.** The first gate netlist gave each gate its
+Liberty rise and fall delays. Where a gate's inputs changed twice within its delay, the
+later fall arrived before the earlier rise and the gate kept the wrong level, so the
+counter went from 6 to 5 at 85 ns and `done` rose one clock late (125.5 ns, typical,
+660 mV). Each gate now takes one delay, the larger of its rise and fall.
+
+**XSPICE devices tightened the whole circuit's time step.** With any XSPICE device in the
+deck, ngspice sets trtol to 1 for the whole circuit. The wake-up bench sets `xtrtol=7`, so
+the analog channel keeps trtol 7 as it had with the cells on transistors (checked in the
+run logs by hand and under signoff).
+
+**pd through a bridge stopped a trim.** With `pd` also passed through a bridge and a
+buffer, it fell about 90 ps later than from the cell's inverter, and the wake-up at
+fast_cold, 900 mV stopped in its trim at 4.90 ns with the self-heating NaN in arm n's
+comparator follower `xefm`. The inverter from `en` to `pd` stays on transistors, and that
+run then finished (3.2 mV). With every cell on transistors the same run stops at 4.836 ns
+in the same device (by hand, schematic, commit b9fa652). The signoff configuration runs
+the cells on transistors only at typical, 660 mV, so this stop is listed in
+`signoff/pending` rather than met by any row.
+
+**Held Vce was read before it settled.** The headroom bench samples each held state 0.95 ns
+into its 1 ns segment. A run that printed the drift over the last 0.2 ns found 339 of 340
+states at typical still moving by more than 1 mV, and one state read after different
+predecessors differed by up to 121 mV in the output stage and 499 mV in the comparator's
+preamplifier (hold block, typical, a script outside the project on the run's sweep). The
+figures therefore depend on the order of the states: stepping the codes in Gray order,
+which cut the sweep's points by a tenth, moved vce_min at slow_cold from 0.124 to 0.131 V
+and vce_max from 1.637 to 1.641 V (schematic, by hand, commits 2f23d7f and c46ab07).
+Longer segments would cost more time than the sign-off has, and both rows stand open for
+their own reasons, so the bench keeps 1 ns and prints `held_drift_mv`.
+
+**The channel's figures depend on how long the chip has been warm.** Running the PRBS
+straight after the trim in one transient (ngspice's `stop when` and `resume`) instead of
+22 ns after cold rails moved the middle offset at typical from 9.15 to 7.05 % and the eyes
+by up to 1 % (schematic, by hand, commit 8844f3d), while it saved 6 % of the iterations at
+best. The bench keeps two transients, each from cold rails.
