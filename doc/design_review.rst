@@ -483,3 +483,81 @@ and crossing (0.5 % in the off side at slow_devices_fast_passives), the hold sin
 over the corners, the headroom of the other HBTs the plan touches, power (about 275 mW)
 and the cascode-base follower's damping. Power-down at fast_cold keeps only 10 uA of
 margin and must be read again after the change.
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed with the configurations, the benches and runs by hand at one
+corner, every block on its schematic. Its cases concern the time a sign-off takes, runs
+that stop, and records that said more than was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A sign-off took 83 to 111 minutes on 8 cores and 571 CPU minutes, two thirds of
+       them in 25 wake-up runs. bias_cal's 74 standard cells on transistors were 60 % of
+       the cost of every wake-up iteration, and the trims held all 16 mod codes.
+     - CI ends at 120 minutes, and the model bench and the flow are still to come.
+     - The wake-up bench runs bias_cal as XSPICE gates with the Liberty's delays, behind
+       bridges into kit buffers on vlogic, and one wake-up at typical keeps the cells on
+       transistors (rows cal_error_logic_cells and cal_time_logic_cells), as does the
+       power-down bench. The trims hold mod code 0 and each single bit and add up their
+       steps, which picks the full sweep's code at every corner. The headroom bench steps
+       its codes in Gray order. ``.ci/run`` prints its own CPU time. The rest is set by
+       truncation error after every edge. In the wake-up's data phase most of it follows
+       the bond wire ringing with the EAM (about 40 GHz), since with a 1 fH bond wire the
+       phase took a quarter of the points. The 30 minute aim is not met.
+     - ``tests/test_trim.py``, ``tests/test_xspice_netlist.py``; the CPU time printed at
+       the end of ``.ci/run``; ``ci-time`` in ``signoff/pending``.
+   * - R2
+     - The channel bench stopped with 'timestep too small' at data rates whose period is
+       not a round number, because each data edge and the clock corner it should meet were
+       written with different rounding and landed about 2e-19 s apart.
+     - Voids errors_28g and any run at another rate.
+     - Data changes 1 ps after the clock's falling edge on purpose, and every time in a
+       deck or an alter is written exact. The three other stops blamed on the kit's
+       self-heated HBT were checked for the same cause and found clear of it. The
+       comparator bench now steps at most 10 ps, at which sample 8 finishes, and the two
+       wake-up stops by hand remain listed.
+     - ``tests/test_breakpoints.py`` fails on two breakpoints closer than 1 fs in any
+       bench's sources; ``make rates`` (every run finishes); errors_28g and
+       comparator_offset; ``crossing-wakeup`` and ``mismatch-slow-hot`` in
+       ``signoff/pending``.
+   * - R3
+     - The latch pairs of the drawn core were called common-centroid, but each data pair
+       is two single devices side by side and the latches are not interleaved.
+     - The drawing falls short of the specification, and the README said otherwise.
+     - The README says what is drawn. The common-centroid placement is not built.
+     - Open, ``common-centroid-latches`` in ``signoff/pending``.
+   * - R4
+     - The trim printed ``rbt_p_ohm``, the output's step per bias code over 0.4 mA
+       (53 ohm at slow_hot, where rsil gives about 70 ohm).
+     - Invites a wrong back-termination in the datasheet.
+     - The channel bench prints the step per bias code as ``bias_step_p_mv`` and
+       ``bias_step_n_mv``, and the trim calls the ratio a step transresistance.
+     - ``channel`` at every corner; ``tests/test_trim.py``.
+   * - R5
+     - After an outer level the middle level creeps about 30 to 40 mV over 1 ns, which
+       was put down to thermal memory of the balanced switch pair.
+     - One mechanism under middle_offset and middle_ripple.
+     - None yet. A run with self-heating off in every HBT kept the same steps in the
+       wake-up's data phase, so the small steps come from the bond wire's ringing, not
+       from the thermal tails. The middle level does depend on how long the chip has
+       been warm (9.2 % offset with the PRBS 22 ns after cold rails against 7.1 % right
+       after the trim, typical).
+     - Open, with middle_offset and middle_ripple in ``signoff/pending``.
+   * - R6
+     - The coding bench drove ``pd`` from an ideal source, and the README's CPU table
+       disagreed with runs by hand.
+     - Controls unlike the silicon's; timings that could not be compared.
+     - ``pd`` comes from a register through a kit buffer on vlogic. Every transient of
+       the command benches prints ngspice's iteration and point counts, and the CPU
+       table comes from the final run.
+     - ``coding`` in the precoder and encoder configurations; ``tests/test_ngshared.py``.

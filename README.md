@@ -288,16 +288,23 @@ signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`
 
 The benches drive the channel as it will sit in the system. Data and clock arrive as
 100 ohm differential sources with 15 ps edges (25 GHz clock, data changing 1 ps after
-its falling edge, so that no corner of one source falls a hair away from another's). Each output sees 50 fF of pad, a 0.2 nH bond wire with Q = 10 at
-12.5 GHz, and an EAM arm (a junction to vcc of 80 fF zero-bias capacitance, VJ 0.8 V,
+its falling edge, so that no corner of one source falls a hair away from another's). Each
+output sees 50 fF of pad, a 0.2 nH bond wire with Q = 10 at 12.5 GHz, and an EAM arm (a junction to vcc of 80 fF zero-bias capacitance, VJ 0.8 V,
 M 0.5, with 10 ohm in series). Each block's 100 uA `iref` comes from a copy of a PMOS
 mirror on vdd. The mirror's own master branch stands for the reference generator
 outside the IP and has a rail of its own, so the supply currents count the seven
 copies that the channel draws and not the reference. `ref` reaches each comparator
 through 50 ohm at vcc less the target. Every static control (pd, hold, half and the mod
 and bias codes, where the calibration logic does not drive them) comes from a register
-level through a kit buffer (sg13g2_buf_1) on vlogic. The wake-up and power-down benches
-run the synthesised logic on transistors.
+level through a kit buffer (sg13g2_buf_1) on vlogic. The power-down bench runs the
+synthesised logic on transistors. The wake-up bench runs the same netlist as XSPICE gates
+(`rtl/xspice_netlist.py`, built by `make logic`), because the 74 cells on transistors cost
+60 % of every iteration. Each gate takes the larger of its Liberty rise and fall delays at
+its real load, the flip-flops their clock-to-Q (195 to 406 ps), the inputs keep the cells'
+input capacitance as a load, and each output reaches the channel through a bridge with the
+driving cell's edge into a kit buffer on vlogic. The inverter from `en` to `pd` stays on
+transistors. One wake-up run of the sign-off, at typical and 660 mV, runs every cell on
+transistors (`logic_cells = 1`), and its rows hold it to the same limits.
 
 The channel's operating point does not converge in ngspice (the kit's VBIC self-heating
 returns NaN at the first Newton step), so no bench asks for one. Each transient starts
@@ -314,10 +321,19 @@ bench alters its sources. ngspice keeps only the first 200 numbers of an altered
 without a word, so long waveforms are written into the deck, and every alter is read
 back and compared.
 
-The mod code is chosen by one DC rule on that loaded circuit (`sugrix.trim`): with `hold`
-high, Rbt is read from the held levels at bias codes 0 and 16 at mod code 8, Imod from
-the held level at each mod code with bias code 0, and the code whose 2 x Rbt x Imod is
-nearest 1.585 V is taken. The aim sits 1 % under 1.6 V so that the range floor (bias
+The mod code is chosen by one DC rule on that loaded circuit (`sugrix.trim`). With `hold`
+high, the trim holds mod code 0 and each single bit (1, 2, 4 and 8) at bias code 0, and
+adds up the single bits' steps for every other code, since the DAC's bits are separate
+cells. The step per bias code (`bias_step_p_mv`) is read from the held levels at bias codes
+0 and 16 at mod code 8, and over the nominal 0.4 mA it gives a transresistance that stands
+for Rbt in the rule (about 50 ohm at typical and 53 ohm at slow_hot, where the rsil
+back-termination itself is about 70 ohm, because the DAC current follows rppd over rsil).
+Imod then follows from the held level at each mod code, and the code whose
+2 x Rbt x Imod is nearest 1.585 V is taken. At every corner this picks the code of the
+full 16-code sweep, on the channel and the wake-up benches (`--full-trim` and
+`--trim-only`, by hand). The summed levels miss the measured ones by at most 2 mV, and
+the swings by at most 5 mV (at code 15). The closest call is fast_cold, where code 9
+lies 6 mV nearer the aim than code 8 and the sum misses by at most 1.5 mV. The aim sits 1 % under 1.6 V so that the range floor (bias
 code 0, `half` gated off there) stays half a step under a 420 mV target with a 3.6 % mod
 step. The wake-up bench cannot set the bias codes, which `bias_cal`
 drives, so it holds the calibration clock still after `en` (codes 0 under `hold`) while
@@ -331,7 +347,11 @@ and in each of the three data states, with the data clock stopped low as in a wa
 It reaches the data states by clocking a few bits in and stopping the clock, stops the
 clock once in its high phase for each state, and then sends 24 bits of PRBS7 at
 25 Gb/s with `half` high at the code pairs 0/31 and 31/0, taking every time point of
-those bursts. It prints the worst device and its state.
+those bursts. The codes step in Gray order and the code ends move one arm at a time,
+which saves a tenth of the sweep. It prints the worst device and its state, and
+`held_drift_mv`, the largest move of any held Vce over the last 0.2 ns of its segment.
+The held states are not settled when they are sampled (about 0.2 V of drift at typical),
+so the Vce figures depend on the order of the states (`doc/failures.md`).
 
 The wake-up bench raises `en` with the data clock stopped and the calibration clock at
 100 MHz. `done` is taken at its first rise after `en`. The data clock starts 2.25 ns after
