@@ -19,52 +19,62 @@ outp/outn ── rppd divider ── comparator (x2) ── bias_cal ── bias
 ## Results
 
 All figures below come from one `signoff run` of each configuration, made by `.ci/run`
-in a fresh clone of commit 6a0d726 on an 8-core machine, whose verdicts were SIGNOFF OPEN
+in a fresh clone of commit b9519e5 on an 8-core machine, whose verdicts were SIGNOFF OPEN
 for the channel and SIGNOFF PASS for the precoder and the encoder. The later commits
-change only the documents and the pending list's text. In every row of
-`signoff/sugrix.toml` the precoder and encoder are extracted from their layout, and the
-input buffer, predriver, output stage and comparators are schematics with estimated
-wire loads (signoff's own tables call this "on the schematic", since most blocks are).
-The worst value over the corners is given with where it falls. Rows marked open stand in
-`signoff/pending` with their reasons and attempts.
+change only the documents and the pending list's text. The column before gives the
+figures of the same run of commit 6a0d726, before the sign-off was made faster. In every
+row of `signoff/sugrix.toml` the precoder and encoder are extracted from their layout,
+and the input buffer, predriver, output stage and comparators are schematics with
+estimated wire loads (signoff's own tables call this "on the schematic", since most
+blocks are). The worst value over the corners is given with where it falls. Rows marked
+open stand in `signoff/pending` with their reasons and attempts.
 
-| Row | Limit | Worst (core extracted) | Where | Status |
-|---|---|---|---|---|
-| PRBS7 errors at 25 Gb/s, typical and every corner | 0 | 0 of 127 | all four corners | met |
-| Upper and lower sub-eye opening | at least 50 % | 69.4 %, 70.0 % | slow_hot | met |
-| Sub-eye openings under mismatch (4 samples) | at least 50 % | 83.7 %, 84.2 % | typical, sample 3 | met |
-| Differential swing at the EAM | 1.472 to 1.728 V | 1.535 to 1.630 V | slow_hot, typical | met |
-| Power at 25 Gb/s, mid bias code | at most 650 mW | 270 mW | typical | met |
-| Power-down current at 100 C | at most 200 uA | 190 uA | fast_cold (46 uA at slow_hot) | met |
-| Errors, eyes and swing at the calibrated codes for 420 and 900 mV | as above | 0 errors, 62.4 and 62.3 %, 1.491 V | slow_hot, 420 mV | met |
-| Calibrated level error, 420, 660 and 900 mV | at most 35 mV | 20.2 mV (2.3 mV least) | slow_hot, 420 mV | met |
-| Calibrated level error under mismatch (6 samples at 420 and 900 mV) | at most 35 mV | 26.8 mV (11.4 mV least) | typical, 900 mV, sample 1 | met |
-| Enable to calibrated output | at most 300 ns | 111.35 ns | slow_hot, 660 mV | met |
-| Level error with 420 mV on arm p and 900 mV on arm n | at most 35 mV | 14.9 mV | slow_hot | met |
-| Least HBT Vce | at least 0.5 V | 0.052 V (comparator cascode) | slow_hot | open |
-| Greatest HBT Vce | at most 1.6 V | 1.643 V (idle output cascode, switching) | slow_cold | open |
-| Middle level off the midpoint of the outer levels | at most 5 % | 12.3 % (3.7 % at slow_hot) | fast_cold | open |
-| Ripple in runs of middle symbols | at most 15 % | 30.6 % (25.1 % least) | slow_cold | open |
-| Comparator offset (stretch, reported) | none | sample 8 stops, so no figure | typical | not measured |
-| PRBS7 errors at 28 Gb/s (stretch) | 0 | the run stops (a bench fault, since mended) | typical | not measured in this run |
-| Crossing level off ideal (stretch) | at most 5 % | 30.8 % | fast_cold | missed |
-| Precoder drawn: errors, bits, DRC, LVS | 0, 127, clean, match | 0 of 127, clean, match | all corners | met |
-| Encoder drawn: errors, bits, DRC, LVS | 0, 127, clean, match | 0 of 127, clean, match | all corners | met |
-| Adder skew with the block extracted (project row) | at most 3 ps | 2.30 ps (precoder), 1.92 ps (encoder) | slow_hot | met |
-| Model agreement, logic bench, reset test, flow slack and routing | | not built yet | | open |
+| Row | Limit | Before, 6a0d726 | Worst, b9519e5 (core extracted) | Where | Status |
+|---|---|---|---|---|---|
+| PRBS7 errors at 25 Gb/s, typical and every corner | 0 | 0 of 127 | 0 of 127 | all four corners | met |
+| Upper and lower sub-eye opening | at least 50 % | 69.4 %, 70.0 % | 69.4 %, 70.0 % | slow_hot | met |
+| Sub-eye openings under mismatch (4 samples) | at least 50 % | 83.7 %, 84.2 % | 83.7 %, 84.1 % | typical, sample 3 | met |
+| Differential swing at the EAM | 1.472 to 1.728 V | 1.535 to 1.630 V | 1.535 to 1.630 V | slow_hot, typical | met |
+| Power at 25 Gb/s, mid bias code | at most 650 mW | 270 mW | 270 mW | typical | met |
+| Power-down current at 100 C | at most 200 uA | 190 uA | 190 uA | fast_cold (46 uA at slow_hot) | met |
+| Errors, eyes and swing at the calibrated codes for 420 and 900 mV | as above | 0 errors, 62.4 and 62.3 %, 1.491 V | 0 errors, 62.4 and 62.3 %, 1.491 V | slow_hot, 420 mV | met |
+| Calibrated level error, 420, 660 and 900 mV | at most 35 mV | 20.2 mV (2.3 mV least) | 20.5 mV (2.5 mV least) | slow_hot, 420 mV | met |
+| Calibrated level error under mismatch (6 samples at 420 and 900 mV) | at most 35 mV | 26.8 mV (11.4 mV least) | 26.6 mV (11.2 mV least) | typical, 900 mV, sample 1 | met |
+| Enable to calibrated output | at most 300 ns | 111.35 ns | 111.50 ns | slow_cold, 900 mV | met |
+| Level error with 420 mV on arm p and 900 mV on arm n | at most 35 mV | 14.9 mV | 14.5 mV | slow_hot | met |
+| Level error and calibration time with bias_cal's cells on transistors (project rows) | 35 mV, 300 ns | not run | 5.8 mV, 111.26 ns | typical, 660 mV | met |
+| Least HBT Vce | at least 0.5 V | 0.052 V | 0.055 V (comparator cascode) | slow_hot | open |
+| Greatest HBT Vce | at most 1.6 V | 1.643 V | 1.648 V (idle output cascode, switching) | slow_cold | open |
+| Middle level off the midpoint of the outer levels | at most 5 % | 12.3 % | 12.3 % (3.7 % at slow_hot) | fast_cold | open |
+| Ripple in runs of middle symbols | at most 15 % | 30.6 % | 30.6 % (25.1 % least) | slow_cold | open |
+| Comparator offset (stretch, reported) | none | sample 8 stops | 1.56 mV sigma (-5.0 to -0.25 mV) | typical, 8 samples | reported |
+| PRBS7 errors at 28 Gb/s (stretch) | 0 | the run stops | 0 of 127, eyes 83.6 and 84.2 % | typical | met |
+| Crossing level off ideal (stretch) | at most 5 % | 30.8 % | 30.8 % | fast_cold | missed |
+| Precoder drawn: errors, bits, DRC, LVS | 0, 127, clean, match | met | 0 of 127, clean, match | all corners | met |
+| Encoder drawn: errors, bits, DRC, LVS | 0, 127, clean, match | met | 0 of 127, clean, match | all corners | met |
+| Adder skew with the block extracted (project row) | at most 3 ps | 2.30 ps, 1.92 ps | 2.30 ps (precoder), 1.92 ps (encoder) | slow_hot | met |
+| Model agreement, logic bench, reset test, flow slack and routing | | not built | not built yet | | open |
 
-Every wake-up run of the corners, of the mismatch samples and with unequal targets
-finished in this run. Comparator bench sample 8 stops in the kit's self-heated HBT model
-('The temperature limiting function received NaN', then 'timestep too small') in the
-input device `xqs1`, and the same stop came in two wake-up runs by hand, at a crossing
-and in the slow_hot mismatch run, so its cause is not removed (`doc/failures.md`). The
-28 Gb/s channel run stopped for another reason, two source corners a hair apart in the
-bench, and since the bench was mended it finishes at typical with 0 errors, eyes of 86.2
-and 87.5 % and 1.618 Vpp (by hand on commit fa287c9, schematic, see Data rates). The planted faults are caught: the input buffer's swapped data pair
-by prbs_errors_typical, the precoder's schematic slip and the encoder's doubled track
-transistor by the drawn blocks' LVS. Balancing the drawn core's tracks brought the adder
-skew within 3 ps, and with it the ripple in runs of middle symbols fell from 62.7 to
-95.1 % to 25.1 to 30.6 % over the corners.
+Three figures moved by more than the 1 mV, 0.5 % and 1 ns that a faster bench may move
+them. The least and greatest Vce moved by 2.6 and 4.8 mV because the headroom bench now
+steps its codes in Gray order, and its held states are sampled before they settle, so the
+order of the states shows in them (`doc/failures.md`). The comparator offset and the
+28 Gb/s row have figures now because their runs finish. The wake-up's gates put bias_cal's
+outputs 0.1 to 0.25 ns later than the cells on transistors, which moves the calibration
+time by at most 0.21 ns, and its data clock now starts 2.25 ns after `done`, which moved
+the level errors by up to 0.4 mV. The single-bit trims pick the full sweep's mod code at
+every corner (runs by hand, see How the benches drive the channel).
+
+Every run of this sign-off finished. The planted faults are caught: the input buffer's
+swapped data pair by prbs_errors_typical, the precoder's schematic slip and the encoder's
+doubled track transistor by the drawn blocks' LVS. Balancing the drawn core's tracks
+brought the adder skew within 3 ps, and with it the ripple in runs of middle symbols fell
+from 62.7 to 95.1 % to 25.1 to 30.6 % over the corners. Two wake-up runs by hand still
+stop in the kit's self-heated HBT model ('The temperature limiting function received NaN',
+then 'timestep too small') in arm n's comparator follower `xefm`, at a crossing and in
+the slow_hot mismatch run, and a third does with the cells on transistors at fast_cold,
+900 mV. No two source corners lie near those stops, so their cause is not in the benches
+(`doc/failures.md`), and they stand in `signoff/pending`.
 
 The channel bench also prints the share of the bit over which both sub-eyes stay open by
 at least 50 % (`open_share_pct`): 31.3 % at slow_hot with the core extracted. The eye at
@@ -192,33 +202,44 @@ into data, so this is the failure of the kit's self-heated HBT model described i
 
 ### CPU time of each bench
 
-Wall time of one run, read from the run folders of the same signoff run (commit 6a0d726),
-with eight runs side by side on the 8-core machine. The whole `.ci/run` took 91 minutes,
-against an aim of 30. Of that, the channel's spec check took 79 minutes and its fault
-check 9. The 25 wake-up runs are about two thirds of the 571 CPU minutes, and a single
-headroom run takes 17 to 23 minutes.
+CPU time of one run, from the same signoff run of commit b9519e5: the command benches'
+transients as each prints them (`# rusage`), and ngspice's own accounting for the decks,
+with eight runs side by side on the 8-core machine. The whole `.ci/run` took 96 minutes
+and 571 CPU minutes (569.5 user and 1.5 system, printed at its end), against an aim of 30
+minutes and 200 CPU minutes, so `ci-time` stays in `signoff/pending`. The channel's spec
+check took 79 minutes and its fault check 10.
 
-| Bench | Corner | Time |
-|---|---|---|
-| channel | typical | 8.2 min |
-| channel | slow_hot | 5.9 min |
-| channel | fast_cold | 9.2 min |
-| wakeup | typical, 660 mV | 15.2 min |
-| wakeup | slow_hot, 660 mV | 12.7 min |
-| wakeup | fast_cold, 900 mV | 17.9 min |
-| headroom | typical | 20.9 min |
-| headroom | fast_cold | 22.7 min |
-| powerdown | typical, 100 C | 3.1 min |
-| comparator | typical, one sample | 1.8 to 2.6 min |
-| coding, precoder or encoder drawn | four corners | 1.0 to 1.7 min per configuration |
+| Bench | Runs | CPU a run | CPU in all |
+|---|---|---|---|
+| wakeup, bias_cal as gates | 25 | 7.4 to 10.7 min | 233 min |
+| wakeup, bias_cal's cells on transistors | 1 | 14.9 min | 14.9 min |
+| channel | 11, and 1 in the fault check | 8.0 to 13.7 min | 121 min in the spec check |
+| headroom | 4 | 24.4 to 31.9 min | 113 min |
+| comparator | 8 | 3.5 to 4.0 min | 30 min |
+| powerdown | 4 | 4.2 to 4.9 min | 18 min |
+| coding, precoder or encoder drawn | 4 a configuration | 2.4 to 3.5 min of wall time for the four side by side | |
 
-A data clock and data held still during the trims and ngspice's KLU solver, merged in
-commit 8a05719, took the channel runs from 7.5 to 11.0 minutes down to 5.9 to 9.2 and the
-headroom runs from 25 to 29 down to 17 to 23. The wake-up runs took 13 to 18 minutes,
-against 11 to 15 in the run of commit 202c8e5, so they gained nothing, and the cause of
-the longer times was not looked into. A wake-up run at typical spends about a third of its time in the mod-code trim,
-a quarter calibrating and a third in its 10 ns of data (runs by hand, which print each
-phase's seconds), where every data edge takes steps of 0.3 to 1 ps.
+Compared by ngspice's iteration counts, which do not depend on the machine's load, the
+changes cut the cost a good deal more than the CPU minutes show. In runs by hand at
+typical, a wake-up went from 53,154 iterations at 18.2 ms each (16.1 CPU minutes) to
+44,923 at 8.2 ms (6.1 minutes), with the gates and the trim on code 0 and single bits. A
+channel run's trim went from 12,987 to 6,461 iterations, while its PRBS transient stayed at
+about 50,000. The headroom sweep went from 168,352 to 152,076 iterations with the Gray
+order. The comparator bench costs more than before (3.5 to 4.0 against 1.8 to 2.6
+minutes), because its steps are now at most 10 ps. In this sign-off each iteration cost
+about 1.6 times what it cost in the run of 6a0d726 (a channel run's 56,000 iterations took
+12.2 CPU minutes at typical, against 8.2 minutes of wall time on one core for about
+62,000 then), so the sum came
+out near the 571 minutes of that run.
+
+What remains is set by the truncation error after every edge. In a channel run the PRBS
+itself takes about 80 % of the time, 60 points a bit in steps of 0.1 to 1.5 ps, and in a
+wake-up's data phase most points follow the bond wire ringing with the EAM (about
+40 GHz). A run with self-heating off in every HBT took as many points, and one with a
+1 fH bond wire a quarter of them. The calibration phase sits on the 50 ps step limit,
+which is still needed against the self-heating stop in the comparator's follower (a
+200 ps limit stopped the wake-up at slow_hot, 420 mV). Fewer bits or looser tolerances
+would change what the rows measure, so the 30 minute aim is not met.
 
 ## Data rates
 
@@ -275,7 +296,7 @@ signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`
 | `cells/` | One SPICE subcircuit a block, and `sugrix.spice`, the channel that instantiates them with the logic |
 | `cells/wires/` | Each block's estimated wire loads, which a drawn block drops |
 | `layout/` | The gdstk script of the drawn core and its picture script |
-| `rtl/` | `bias_cal.sv`, its Yosys script and the JSON-to-SPICE netlist writer |
+| `rtl/` | `bias_cal.sv`, its Yosys script, the JSON-to-SPICE netlist writer and the writer of its XSPICE gates |
 | `benches/` | The channel's benches: `channel.py`, `headroom.py`, `wakeup.py`, `coding.py`, `powerdown.sp`, `comparator.sp`, `mismatch.py`, and the fixture with the reference mirror and EAM arms |
 | `benches/blocks/` | Block benches used while designing |
 | `sugrix/` | Measurement code: PRBS7, the bit-true precoder and encoder, the eye, middle level and error count, the DC trim, ngspice runs and sessions |

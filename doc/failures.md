@@ -382,8 +382,11 @@ away. They remain the
 kit's self-heated npn13G2 failing in the comparator's low-current devices, as described
 under the comparator above, and stay listed. With the comparator bench's largest step cut
 from 20 to 10 ps, and to 5 ps (by hand, its deck otherwise unchanged), sample 8 finished
-both times with an offset of -1.0 mV, so a shorter step again makes the stop rarer. The other seven samples were
-not run with it, and the bench keeps its 20 ps.
+both times with an offset of -1.0 mV, so a shorter step again makes the stop rarer. All
+eight samples then ran at 10 ps and finished (sigma 1.56 mV, signoff sim on commit 85f32dc),
+and again over a ramp of 10 mV each side in place of 15 mV at the same 0.25 mV a cycle,
+which read the same eight offsets in two thirds of the time. The bench now steps at most
+10 ps over that ramp. This steers round the kit's model rather than mending the comparator.
 
 **The 50 ps step limit is still needed.** With the mended sources and a 200 ps largest
 step in the trim and the wake-up transient, the wake-up at slow_hot, 420 mV (no mismatch)
@@ -413,7 +416,7 @@ run logs by hand and under signoff).
 buffer, it fell about 90 ps later than from the cell's inverter, and the wake-up at
 fast_cold, 900 mV stopped in its trim at 4.90 ns with the self-heating NaN in arm n's
 comparator follower `xefm`. The inverter from `en` to `pd` stays on transistors, and that
-run then finished (3.2 mV). With every cell on transistors the same run stops at 4.836 ns
+run then finished (3.2 mV). With every cell on transistors the same run stops 4.836 ns into its wake-up transient
 in the same device (by hand, schematic, commit b9fa652). The signoff configuration runs
 the cells on transistors only at typical, 660 mV, so this stop is listed in
 `signoff/pending` rather than met by any row.
