@@ -221,11 +221,12 @@ check took 79 minutes and its fault check 10.
 
 Compared by ngspice's iteration counts, which do not depend on the machine's load, the
 changes cut the cost a good deal more than the CPU minutes show. In runs by hand at
-typical, a wake-up went from 53,154 iterations at 18.2 ms each (16.1 CPU minutes) to
+typical, 660 mV on the schematic (commits 5568fea and aafa5b3), a wake-up went from 53,154 iterations at 18.2 ms each (16.1 CPU minutes) to
 44,923 at 8.2 ms (6.1 minutes), with the gates and the trim on code 0 and single bits. A
-channel run's trim went from 12,987 to 6,461 iterations, while its PRBS transient stayed at
-about 50,000. The headroom sweep went from 168,352 to 152,076 iterations with the Gray
-order. The comparator bench costs more than before (3.5 to 4.0 against 1.8 to 2.6
+channel run's trim at typical (by hand, schematic, commit 8844f3d with and without
+`--full-trim`) went from 12,987 to 6,461 iterations, while its PRBS transient stayed at
+about 50,000. The headroom sweep at typical went from 168,352 to 152,076 iterations with the
+Gray order (by hand, schematic, commits 2f23d7f and c46ab07). The comparator bench costs more than before (3.5 to 4.0 against 1.8 to 2.6
 minutes), because its steps are now at most 10 ps. In this sign-off each iteration cost
 about 1.6 times what it cost in the run of 6a0d726 (a channel run's 56,000 iterations took
 12.2 CPU minutes at typical, against 8.2 minutes of wall time on one core for about
@@ -236,7 +237,8 @@ What remains is set by the truncation error after every edge. In a channel run t
 itself takes about 80 % of the time, 60 points a bit in steps of 0.1 to 1.5 ps, and in a
 wake-up's data phase most points follow the bond wire ringing with the EAM (about
 40 GHz). A run with self-heating off in every HBT took as many points, and one with a
-1 fH bond wire a quarter of them. The calibration phase sits on the 50 ps step limit,
+1 fH bond wire a quarter of them (diagnostic runs by hand of the wake-up transient at
+typical on the schematic, with edited decks that are not in the project). The calibration phase sits on the 50 ps step limit,
 which is still needed against the self-heating stop in the comparator's follower (a
 200 ps limit stopped the wake-up at slow_hot, 420 mV). Fewer bits or looser tolerances
 would change what the rows measure, so the 30 minute aim is not met.

@@ -383,7 +383,8 @@ kit's self-heated npn13G2 failing in the comparator's low-current devices, as de
 under the comparator above, and stay listed. With the comparator bench's largest step cut
 from 20 to 10 ps, and to 5 ps (by hand, its deck otherwise unchanged), sample 8 finished
 both times with an offset of -1.0 mV, so a shorter step again makes the stop rarer. All
-eight samples then ran at 10 ps and finished (sigma 1.56 mV, signoff sim on commit 85f32dc),
+eight samples then ran at 10 ps and finished (sigma 1.56 mV, signoff sim on commit 85f32dc with the
+deck's largest step set to 10 ps),
 and again over a ramp of 10 mV each side in place of 15 mV at the same 0.25 mV a cycle,
 which read the same eight offsets in two thirds of the time. The bench now steps at most
 10 ps over that ramp. This steers round the kit's model rather than mending the comparator.
