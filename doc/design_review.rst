@@ -489,7 +489,7 @@ Review of the drawn core
 
 The drawn core was reviewed with the configurations, the benches and runs by hand at one
 corner, every block on its schematic. Its cases concern the time a sign-off takes, runs
-that stop, and records that said more than was built.
+that stop, and records that said more than was built or less than a user needs.
 
 .. list-table::
    :header-rows: 1
@@ -561,3 +561,9 @@ that stop, and records that said more than was built.
        the command benches prints ngspice's iteration and point counts, and the CPU
        table comes from the final run.
      - ``coding`` in the precoder and encoder configurations; ``tests/test_ngshared.py``.
+   * - R7
+     - The README called the outputs' 50 fF wire load a pad and never asked for ``en``
+       low while the rails rise.
+     - An added pad or ``en`` high at power-up misses swing or calibration.
+     - The README says both.
+     - None (documents).

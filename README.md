@@ -5,9 +5,12 @@ IHP SG13G2 with npn13G2 HBTs. An NRZ stream is precoded on chip by a data-gated 
 turned into three levels by a delay-and-add encoder, and driven onto the two EAM arms by
 a cascoded HBT current switch with 50 ohm rsil back-termination to the 3.3 V rail. At
 every wake-up a comparator on each arm and a successive-approximation search set each
-arm's reverse bias, with the data clock stopped. Every analog block is a hand-written
-SPICE subcircuit at transistor level, and the calibration logic is SystemVerilog
-synthesised to the kit's standard cells.
+arm's reverse bias, with the data clock stopped. `en` must be low while the rails rise.
+Each rising edge of `en` starts a calibration. With `en` high at power-up, bias_cal runs
+on from the state that its flip-flops powered up in, and `done` can stand high with codes
+that no search chose, until `en` has been low. Every analog block is a hand-written SPICE
+subcircuit at transistor level, and the calibration logic is SystemVerilog synthesised to
+the kit's standard cells.
 
 ```
 dinp/n ── inbuf ── D-latch ── precoder (gated clock, toggle flip-flop) ──┬─────────────► adder in1
@@ -312,11 +315,19 @@ signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`
 The benches drive the channel as it will sit in the system. Data and clock arrive as
 100 ohm differential sources with 15 ps edges (25 GHz clock, data changing 1 ps after
 its falling edge, so that no corner of one source falls a hair away from another's). Each
-output sees 50 fF of pad, a 0.2 nH bond wire with Q = 10 at 12.5 GHz, and an EAM arm (a junction to vcc of 80 fF zero-bias capacitance, VJ 0.8 V,
-M 0.5, with 10 ohm in series). Each block's 100 uA `iref` comes from a copy of a PMOS
-mirror on vdd. The mirror's own master branch stands for the reference generator
-outside the IP and has a rail of its own, so the supply currents count the seven
-copies that the channel draws and not the reference. `ref` reaches each comparator
+output sees 50 fF of pad, which is the output stage's own estimated wire load (the bench
+adds none), a 0.2 nH bond wire with Q = 10 at 12.5 GHz, and an EAM arm (a junction to vcc
+of 80 fF zero-bias capacitance, VJ 0.8 V, M 0.5, with 10 ohm in series). The figures are
+for 50 fF on each output in all, pad and wiring together. With a further 50 fF on each
+output, the differential swing at slow_hot after a 420 mV calibration falls from 1.491
+to 1.441 V, under the swing row's lower limit of 1.472 V, and the sub-eyes from 62.4 and
+62.3 % to 55.3 and 53.4 %, still with 0 errors (two channel runs by hand on commit
+eba1b6e with the precoder and encoder extracted, the second with 50 fF added at each pad
+in a copy of the fixture; the first gave the figures of the sign-off run of b9519e5).
+Each block's 100 uA `iref` comes from a copy of a PMOS mirror on vdd. The mirror's own
+master branch stands for the reference generator outside the IP and has a rail of its
+own, so the supply currents count the seven copies that the channel draws and not the
+reference. `ref` reaches each comparator
 through 50 ohm at vcc less the target. Every static control (pd, hold, half and the mod
 and bias codes, where the calibration logic does not drive them) comes from a register
 level through a kit buffer (sg13g2_buf_1) on vlogic. The power-down bench runs the
