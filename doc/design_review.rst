@@ -489,7 +489,9 @@ Review of the drawn core
 
 The drawn core was reviewed with the configurations, the benches and runs by hand at one
 corner, every block on its schematic. Its cases concern the time a sign-off takes, runs
-that stop, and records that said more than was built or less than a user needs.
+that stop, and records that said more than was built. Case R7 was added afterwards, from
+the README read against the bench fixture and ``bias_cal``, with the channel runs that the
+README names.
 
 .. list-table::
    :header-rows: 1
@@ -562,8 +564,8 @@ that stop, and records that said more than was built or less than a user needs.
        table comes from the final run.
      - ``coding`` in the precoder and encoder configurations; ``tests/test_ngshared.py``.
    * - R7
-     - The README called the outputs' 50 fF wire load a pad and never asked for ``en``
-       low while the rails rise.
+     - The README called the 50 fF wire load a pad and omitted ``en`` low at
+       power-up.
      - An added pad or ``en`` high at power-up misses swing or calibration.
-     - The README says both.
-     - None (documents).
+     - README text.
+     - The pad by channel runs by hand (README).

@@ -322,8 +322,9 @@ for 50 fF on each output in all, pad and wiring together. With a further 50 fF o
 output, the differential swing at slow_hot after a 420 mV calibration falls from 1.491
 to 1.441 V, under the swing row's lower limit of 1.472 V, and the sub-eyes from 62.4 and
 62.3 % to 55.3 and 53.4 %, still with 0 errors (two channel runs by hand on commit
-eba1b6e with the precoder and encoder extracted, the second with 50 fF added at each pad
-in a copy of the fixture; the first gave the figures of the sign-off run of b9519e5).
+eba1b6e with the precoder and encoder extracted and every other block on its schematic,
+the second with 50 fF added at each pad in a copy of the fixture; the first gave the
+figures of the sign-off run of b9519e5).
 Each block's 100 uA `iref` comes from a copy of a PMOS mirror on vdd. The mirror's own
 master branch stands for the reference generator outside the IP and has a rail of its
 own, so the supply currents count the seven copies that the channel draws and not the
